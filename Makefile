@@ -1,0 +1,44 @@
+PYTHON ?= python3.11
+VENV := .venv
+TOOL := $(VENV)/bin/sial-integrator
+TESTED := $(VENV)/.test
+CELLS := gm_cell
+SOURCES := $(wildcard sial_integrator/*.py sial_integrator/*.toml)
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all layouts netlists signoff test lock clean
+
+all: signoff
+
+$(TOOL): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --editable .
+	touch $@
+
+$(TESTED): $(TOOL)
+	$(VENV)/bin/pip install --quiet --editable '.[test]'
+	touch $@
+
+build/cells/%.spice: $(SOURCES) | $(TOOL)
+	$(TOOL) schematic $* --folder build/cells
+
+build/gds/%.gds: $(SOURCES) | $(TOOL)
+	$(TOOL) layout $* --folder build/gds
+
+netlists: $(NETLISTS)
+
+layouts: $(GDS)
+
+signoff: layouts netlists
+	signoff run signoff/correlator.toml
+
+test: $(TESTED)
+	$(VENV)/bin/pytest
+
+# the locked specification, copied beside the project as CI has it
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan of the correlator was read for faults in ordinary operation, in limits and mode changes, and in its budgets, before any cell was drawn. Each case below gives the corner or condition that fails, how much it matters, the change made to the plan (or why none was made), and what covers it. A pending row in the last column means that the part is not built yet and the row stands in ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR1
+     - slow_cold with high MIM: the transconductors sit on the pinned rail, so gm1 of a 10/20 um inverter is 304 uS, while the integrator node was sized for 700 MHz at 880 uS. The UGF falls to about 230 MHz, below the 300 MHz limit.
+     - blocks integrator_unity_gain
+     - X1 and the network are sized for the pinned corner (about 16/32 um) and the MIM is reduced, so that the regulated corners stay near 700 MHz and slow_cold reaches about 350 MHz.
+     - gm_cell is drawn at 16/32 um; integrator_unity_gain at slow_cold (pending row ``correlator:spec:integrator_unity_gain``); gm_cell characterisation at both sizes (characterisation issue)
+   * - DR2
+     - slow_cold: a DC-gain servo that holds a replica at an absolute conductance (22 uS) gives about 23 dB when gm1 is only 304 uS.
+     - blocks integrator_dc_gain
+     - No servo. A trim calibrated on the core itself at each corner sets the gain relative to the real gm1.
+     - integrator_dc_gain at slow_cold (pending rows ``correlator:spec:integrator_dc_gain`` and ``unbuilt:calibration:trim``)
+   * - DR3
+     - typical corner with mismatch: the replica's offset current and the spread between core and replica let 17 to 26 percent of samples latch or fall below 26 dB.
+     - risks stability and DC gain over mismatch
+     - No replica. The calibration acts on the core in each sample, the trim spans the mismatch, and every differential pair gets a ``.nodeset``.
+     - integrator_dc_gain_mismatch and integrator_stability_mismatch over 30 samples with the trim codes printed (pending rows)
+   * - DR4
+     - slow_hot: about 80 fF on the multiplier output node and a poly load of 2.41 kOhm at its high corner and 125 C put the pole at 0.83 to 0.88 GHz.
+     - blocks multiplier_bandwidth
+     - Node budget of 85 fF per side and at most 1.3 kOhm per side drawn, with the conversion gain recovered by quad current.
+     - multiplier_bandwidth at slow_hot and slow_cold (pending row ``correlator:spec:multiplier_bandwidth``)
+   * - DR5
+     - slow_cold, output at vtrip + 100 mV: the NMOS hold switch has about 0.9 V threshold with body effect against 0.83 V of drive, so the held value compresses by about 12 percent and the switch adds a pole near the UGF.
+     - risks integrator_unity_gain; no row saw the compression
+     - Bootstrapped gate drive for the hold and reset switches, or rail-switched inverters. Low-threshold devices are not used.
+     - held-value figure of integrator_hold and integrator_unity_gain at slow_cold (pending rows)
+   * - DR6
+     - fast corners: a droop window that starts 0.5 ns after the hold edge misses the 4 to 5 percent pedestal; a signed figure near zero can pass a lone maximum; hold-off to clamp-on had no dead time, and 10 ps of overlap loses a third of the held value at ff.
+     - risks hold_droop passing for the wrong reason
+     - Droop is measured from the hold edge as a magnitude and the pedestal is printed. Every edge between hold, clamp and reset has at least 100 ps of dead time.
+     - hold_droop at every corner, dead time printed at fast_cold (pending row ``correlator:spec:hold_droop``)
+   * - DR7
+     - clean clone in CI: rerunning the optimiser over every corner would not end in time.
+     - blocks CI
+     - The optimiser writes a committed sizes file and ``make`` builds from it. CI has 40 minutes on 2 cores.
+     - ``.ci/run`` on a clean clone; ``make`` reads ``sial_integrator/sizes.toml`` and never optimises
+   * - DR8
+     - area: a 200 by 200 um budget equals the 0.04 mm2 stretch limit, and the 10 pF rail decoupling needs about 1,700 um2.
+     - minor
+     - Design target of 0.03 mm2.
+     - area stretch row (pending row ``unbuilt:stretch:area``)
+   * - DR9
+     - planted fault: while the clean design misses integrator_dc_gain, the fault that doubles the cross-coupled pair has no passing row to break.
+     - minor
+     - The two fault entries stay pending until the clean rows pass.
+     - faults check, once the integrator and its patch exist (pending row ``unbuilt:fault:double_negative_resistance``)
+   * - DR10
+     - typical corner with mismatch: about 3.5 mV sigma of input offset, integrated over 10 ns, gives about 143 mV sigma at the output, 20 times the stretch target.
+     - minor (stretch)
+     - None yet. Offset cancellation during reset is a later improvement.
+     - output_offset stretch row, printed (pending row ``unbuilt:stretch:output_offset``)

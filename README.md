@@ -1,0 +1,46 @@
+# sial-integrator
+
+sial-integrator sizes inverter-based Gm-C circuits on the SKY130 1.8 V devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8). It writes each cell's SPICE schematic and the Magic Tcl that draws its layout from one table of device sizes, builds the GDS with Magic's sky130 device generators, and hands both to the sign-off tool. The block it is proven on is a fully differential integrate-and-dump correlator: a folded Gilbert multiplier feeding a Nauta inverter integrator with negative-resistance DC-gain enhancement and hold and reset switches on non-overlapping clocks.
+
+## Requirements
+
+| what | used for |
+|---|---|
+| sky130A PDK under `$PDK_ROOT` | device models, Magic technology and device generators, KLayout deck |
+| Python 3.11 (`python3.11`) | the package, in a project-local venv under `.venv` |
+| Magic | layouts from the generated Tcl, extraction |
+| Netgen | LVS, through the sign-off tool |
+| ngspice | benches |
+| KLayout | DRC with the kit's deck, through the sign-off tool |
+| `signoff` | the project's sign-off tool |
+
+Python packages come from PyPI into `.venv`; every package named in `pyproject.toml` is served there.
+
+## Use
+
+On a fresh machine, two commands:
+
+    make          # builds every netlist and layout from source, then runs signoff run signoff/correlator.toml
+    make test     # runs the unit tests
+
+Both create `.venv` and install what they need into it. Generated files go to `build/` (Tcl, Magic cells, GDS, netlists) and are not committed, except the schematics in `cells/`, which say that they are generated and by which module. `make` checks that the committed schematics equal freshly built ones.
+
+The command line tool is `sial-integrator` in the venv:
+
+    .venv/bin/sial-integrator schematic gm_cell --folder cells
+    .venv/bin/sial-integrator layout gm_cell --folder build/gds
+
+## Sign-off
+
+Sign-off is the machine's `signoff` command, configured in `signoff/correlator.toml`. That file includes the locked specification `signoff/correlator.limits.toml`, which `make lock` copies from the shared lock and which is never edited here. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows, cells and tools not met or not built yet, which CI prints.
+
+## Cells
+
+| cell | contents | state |
+|---|---|---|
+| gm_cell | inverter transconductor, one nfet_01v8 (16 um) and one pfet_01v8 (32 um) at L = 0.15 um, eight fingers each, pfet body on the cell's rail vgm | drawn; DRC, LVS and extraction pass |
+| bias, integrator, multiplier, correlator | see `doc/` | not built yet |
+
+The gm_cell ports are `in`, `out`, `vgm` (the transconductor rail, also the pfet body) and `vss`. Device sizes are in `sial_integrator/sizes.toml`.
+
+The kit has no inductor model, so the design uses no spiral inductor and no shunt peaking.
