@@ -2,6 +2,7 @@ PYTHON ?= python3.11
 VENV := .venv
 TOOL := $(VENV)/bin/sial-integrator
 TESTED := $(VENV)/.test
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CELLS := gm_cell
 SOURCES := $(wildcard sial_integrator/*.py sial_integrator/*.toml)
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -43,4 +43,6 @@ Sign-off is the machine's `signoff` command, configured in `signoff/correlator.t
 
 The gm_cell ports are `in`, `out`, `vgm` (the transconductor rail, also the pfet body) and `vss`. Device sizes are in `sial_integrator/sizes.toml`.
 
+`benches/gm_cell_op.sp` biases gm_cell on its own output at the pinned rail (vdd less 60 mV) and prints the trip voltage, the rail current and the small-signal conductance at each corner. No specification row uses it, so `signoff run` skips it; run it with `signoff sim signoff/correlator.toml gm_cell_op`.
+
 The kit has no inductor model, so the design uses no spiral inductor and no shunt peaking.
