@@ -8,7 +8,7 @@ SOURCES := $(wildcard sial_integrator/*.py sial_integrator/*.toml)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all layouts netlists signoff test lock clean
+.PHONY: all layouts netlists signoff test equations lock references clean
 
 all: signoff
 
@@ -37,9 +37,16 @@ signoff: layouts netlists
 test: $(TESTED)
 	$(VENV)/bin/pytest
 
-# the locked specification, copied beside the project as CI has it
+equations: $(TOOL)
+	$(TOOL) equations --sweep tests/fixtures/inverter_sweep.txt
+
+# the locked specification and the reference documents, copied from the shared folder
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+references:
+	rsync -rl ../shared/references/ sial_integrator/references/
+	cp ../shared/studies/inverter_sweep.txt tests/fixtures/inverter_sweep.txt
 
 clean:
 	rm -rf build

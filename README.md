@@ -29,6 +29,9 @@ The command line tool is `sial-integrator` in the venv:
 
     .venv/bin/sial-integrator schematic gm_cell --folder cells
     .venv/bin/sial-integrator layout gm_cell --folder build/gds
+    .venv/bin/sial-integrator equations --sweep tests/fixtures/inverter_sweep.txt
+
+`equations` prints the design equations as tables (`make equations`); `doc/equations.rst` discusses them. The reference documents are copied into `sial_integrator/references/` and the inverter rail sweep into `tests/fixtures/` by `make references`.
 
 ## Sign-off
 
