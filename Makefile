@@ -3,12 +3,13 @@ VENV := .venv
 TOOL := $(VENV)/bin/sial-integrator
 TESTED := $(VENV)/.test
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
-CELLS := gm_cell
+CELLS := gm_cell gm_cell_10_20
 SOURCES := $(wildcard sial_integrator/*.py sial_integrator/*.toml)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all layouts netlists signoff test equations lock references clean
+.PHONY: all layouts netlists extracted signoff test equations characterise lock references clean
 
 all: signoff
 
@@ -27,18 +28,28 @@ build/cells/%.spice: $(SOURCES) | $(TOOL)
 build/gds/%.gds: $(SOURCES) | $(TOOL)
 	$(TOOL) layout $* --folder build/gds
 
+# signoff's extraction, the netlist that its checks simulate
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	signoff extract signoff/correlator.toml $*
+
 netlists: $(NETLISTS)
+
+extracted: $(EXTRACTED)
 
 layouts: $(GDS)
 
 signoff: layouts netlists
 	signoff run signoff/correlator.toml
 
-test: $(TESTED)
+test: $(TESTED) $(EXTRACTED)
 	$(VENV)/bin/pytest
 
 equations: $(TOOL)
 	$(TOOL) equations --sweep tests/fixtures/inverter_sweep.txt
+
+# outside CI: these rewrite committed files under doc/ and sial_integrator/
+characterise: $(TOOL) $(EXTRACTED)
+	$(TOOL) characterise gm_cell
 
 # the locked specification and the reference documents, copied from the shared folder
 lock:

@@ -134,10 +134,10 @@ def check_device(device):
         raise LayoutError(f"{device.model} has {device.fingers} finger: the writer draws two or more")
 
 
-def gm_cell(table=None, kit="sky130A"):
+def inverter(name, table=None, kit="sky130A"):
     if kit not in KITS:
         raise LayoutError(f"unknown kit {kit!r}: the layout writer draws on {', '.join(KITS)}")
-    fets = sizes.gm_cell(table)
+    fets = sizes.inverter(name, table)
     for device in fets.values():
         check_device(device)
 
@@ -146,9 +146,9 @@ def gm_cell(table=None, kit="sky130A"):
     pfet_y = well_bottom + fets["pfet"].finger_width / 2 + WELL_OVER_DIFF["pfet"]
     pfet = Fingers("pfet", fets["pfet"], 0.0, pfet_y)
 
-    tcl = Tcl([f"if {{[tech name] ne \"{kit}\"}} {{error \"Magic runs [tech name], not {kit}\"}}", "drc off", "load gm_cell -silent"])
-    tcl.device("gm_cell", "gm_cell_nfet", fets["nfet"], nfet.x, nfet.y, guard=1, viagb=100)
-    tcl.device("gm_cell", "gm_cell_pfet", fets["pfet"], pfet.x, pfet.y, guard=1, viagt=100)
+    tcl = Tcl([f"if {{[tech name] ne \"{kit}\"}} {{error \"Magic runs [tech name], not {kit}\"}}", "drc off", f"load {name} -silent"])
+    tcl.device(name, f"{name}_nfet", fets["nfet"], nfet.x, nfet.y, guard=1, viagb=100)
+    tcl.device(name, f"{name}_pfet", fets["pfet"], pfet.x, pfet.y, guard=1, viagt=100)
 
     # rails over the outer sides of the guard rings
     outer = max(nfet.ring_x, pfet.ring_x)
@@ -192,8 +192,12 @@ def gm_cell(table=None, kit="sky130A"):
     tcl.port("vgm", "metal1", 3, "power", -0.3, vgm_bottom, 0.3, vgm_bottom + RAIL)
     tcl.port("vss", "metal1", 4, "ground", -0.3, vss_top - RAIL, 0.3, vss_top)
 
-    tcl.lines += ["select top cell", "save gm_cell", "gds write gm_cell"]
+    tcl.lines += ["select top cell", f"save {name}", f"gds write {name}"]
     return tcl.text()
+
+
+def gm_cell(table=None, kit="sky130A"):
+    return inverter("gm_cell", table, kit)
 
 
 def guarded(body, cell):
@@ -203,13 +207,14 @@ def guarded(body, cell):
             "quit -noprompt\n")
 
 
-WRITERS = {"gm_cell": gm_cell}
+def cells():
+    return sizes.inverters()
 
 
 def write(cell, path, kit="sky130A"):
-    if cell not in WRITERS:
-        raise LayoutError(f"no layout writer for {cell}")
-    text = guarded(WRITERS[cell](kit=kit), cell)
+    if cell not in cells():
+        raise LayoutError(f"no layout writer for {cell}: the sizes table draws {', '.join(cells())}")
+    text = guarded(inverter(cell, kit=kit), cell)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

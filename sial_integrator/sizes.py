@@ -57,16 +57,39 @@ def fet(name, device, entry):
 
 def load(text=None):
     if text is None:
-        text = resources.files(__package__).joinpath("sizes.toml").read_text()
+        text = resources.files(__package__).joinpath("cells.toml").read_text()
     try:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"the sizes table is not TOML: {error}") from None
 
 
-def gm_cell(table=None):
+def inverter(name, table=None):
     table = load() if table is None else table
-    cell = table.get("gm_cell")
+    cell = table.get(name)
     if not isinstance(cell, dict):
-        raise SizeError("the sizes table has no [gm_cell]")
-    return {device: fet("gm_cell", device, cell.get(device)) for device in ("nfet", "pfet")}
+        raise SizeError(f"the sizes table has no [{name}]")
+    return {device: fet(name, device, cell.get(device)) for device in ("nfet", "pfet")}
+
+
+def inverters(table=None):
+    table = load() if table is None else table
+    return [name for name, entry in table.items() if isinstance(entry, dict) and {"nfet", "pfet"} <= set(entry)]
+
+
+def gm_cell(table=None):
+    return inverter("gm_cell", table)
+
+
+@dataclass(frozen=True)
+class Rail:
+    gm_target: float
+    headroom: float
+
+
+def rail(table=None):
+    table = load() if table is None else table
+    entry = table.get("rail")
+    if not isinstance(entry, dict) or set(entry) != {"gm_target", "headroom"}:
+        raise SizeError("the sizes table needs [rail] with gm_target and headroom")
+    return Rail(_positive("rail.gm_target", entry["gm_target"]), _positive("rail.headroom", entry["headroom"]))

@@ -1,0 +1,192 @@
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy
+import pytest
+
+from sial_integrator import characterise as ch
+from sial_integrator import decks, equations, runner, sizes, studies
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
+
+
+def sweep(net, corner, folder):
+    result, = runner.require(runner.run([runner.Run("sweep", ch.deck(net, corner), ("points",), ("sweep.data",))], folder, workers=1))
+    return ch.read_sweep(result.folder / "sweep.data")
+
+
+def study_row(block, process, temp):
+    blocks = studies.read_sweep((FIXTURES / "inverter_sweep.txt").read_text())
+    return next(row for row in blocks[block].rows if row.process == process and row.temp == temp)
+
+
+# second simulation: the study's one-finger 10/20 um inverter through the deck, the runner and the analysis,
+# read at the study's own rail (it picks the first 10 mV step at or past the target, or vdd less 50 mV)
+
+@pytest.mark.parametrize("corner_name, process, temp", [("typical", "tt", 27), ("slow_cold", "ss", -40)])
+def test_one_finger_inverter_against_the_study(tmp_path, corner_name, process, temp):
+    expected = study_row(0, process, temp)
+    net = ch.netlist("inverter_10_20", "schematic", path=CASES / "inverter_10_20_one_finger.spice")
+    rail, columns = sweep(net, decks.corner(corner_name), tmp_path)
+    point = ch.at(rail, columns, expected.rail)
+    assert point.gm * 1e6 == pytest.approx(expected.gm_us, abs=0.6)
+    assert point.current * 1e6 == pytest.approx(expected.current_ua, abs=0.06)
+    assert point.gm_gds == pytest.approx(expected.gm_gds, abs=0.06)
+    assert point.trip == pytest.approx(expected.trip, abs=0.0006)
+    assert point.ft / 1e9 == pytest.approx(expected.ft_ghz, abs=0.006)
+
+
+# the drawn 10/20 um cell has 2 um nfet and 4 um pfet fingers: the same at tt, where the kit's corner
+# threshold shift is nil, and less gm at ss -40 C, where that shift grows as the finger narrows
+
+def test_drawn_cell_against_the_study(tmp_path):
+    net = ch.netlist("gm_cell_10_20", "schematic")
+    typical = study_row(0, "tt", 27)
+    rail, columns = sweep(net, decks.corner("typical"), tmp_path / "typical")
+    assert ch.at(rail, columns, typical.rail).gm * 1e6 == pytest.approx(typical.gm_us, rel=0.01)
+    cold = study_row(0, "ss", -40)
+    rail, columns = sweep(net, decks.corner("slow_cold"), tmp_path / "cold")
+    ratio = ch.at(rail, columns, cold.rail).gm * 1e6 / cold.gm_us
+    assert 0.6 < ratio < 0.95
+
+
+# the extraction adds wiring at the input and leaves the DC behaviour alone
+
+def test_extracted_against_schematic(tmp_path):
+    corner = decks.corner("typical")
+    figures = {}
+    for view in ("schematic", "extracted"):
+        rail, columns = sweep(ch.netlist("gm_cell", view, ROOT), corner, tmp_path / view)
+        figures[view] = ch.at(rail, columns, 1.4)
+    schematic, extracted = figures["schematic"], figures["extracted"]
+    assert extracted.gm == pytest.approx(schematic.gm, rel=0.01)
+    assert extracted.current == pytest.approx(schematic.current, rel=0.01)
+    assert 1.05 < extracted.cgg / schematic.cgg < 1.5
+
+
+# square law at the typical corner, rail 1.74 V, from the fit of the extracted sweep over 1.64 to 1.84 V:
+#   beta_n = 19.92 mA/V2, V_TN = 0.6460 V, beta_p = 11.03 mA/V2, |V_TP| = 0.6694 V
+#   gm = sqrt(19.92e-3 * 11.03e-3) * (1.74 - 0.6460 - 0.6694) = 14.823e-3 * 0.4246 = 6.294 mS
+# the simulated gm there is about 6.01 mS
+
+def test_square_law_against_simulation(tmp_path):
+    hand = math.sqrt(19.92e-3 * 11.03e-3) * (1.74 - 0.6460 - 0.6694)
+    assert equations.inverter(19.92e-3, 11.03e-3, 0.6460, 0.6694, 1.74).gm == pytest.approx(hand, rel=1e-6)
+    rail, columns = sweep(ch.netlist("gm_cell", "extracted", ROOT), decks.corner("typical"), tmp_path)
+    simulated = ch.at(rail, columns, 1.74).gm
+    assert abs(hand / simulated - 1) < 0.15
+    fitted = ch.fit(rail, columns, 1.74)
+    assert (fitted.beta_n, fitted.vtn, fitted.beta_p, fitted.vtp) == pytest.approx((19.92e-3, 0.6460, 11.03e-3, 0.6694), rel=0.01)
+
+
+# analysis on made-up sweeps
+
+def write_sweep(path, rail, gm, gds=None, current=None, trip=None, cgg=None):
+    n = len(rail)
+    columns = [rail, gm, gds or [g / 10 for g in gm], current or [1e-6 * (k + 1) for k in range(n)],
+               trip or [0.6] * n, cgg or [40e-15] * n]
+    lines = ["v-sweep gm gds current trip cgg"] + [" ".join(f"{column[k]:.6e}" for column in columns) for k in range(n)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_target_rail_interpolates(tmp_path):
+    rail, columns = ch.read_sweep(write_sweep(tmp_path / "s", [1.0, 1.1, 1.2, 1.3], [400e-6, 800e-6, 960e-6, 1200e-6]))
+    assert ch.target_rail(rail, columns["gm"], 880e-6, 1.3) == pytest.approx(1.15)
+
+
+def test_target_past_the_pinned_rail_is_not_reached(tmp_path):
+    rail, columns = ch.read_sweep(write_sweep(tmp_path / "s", [1.0, 1.1, 1.2, 1.3], [400e-6, 800e-6, 860e-6, 1200e-6]))
+    assert ch.target_rail(rail, columns["gm"], 880e-6, 1.25) is None
+    assert ch.target_rail(rail, columns["gm"], 880e-6, 1.3) is not None
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="no sweep data"):
+        ch.read_sweep(tmp_path / "none")
+
+
+def test_garbled_sweep_fails(tmp_path):
+    path = write_sweep(tmp_path / "s", [1.0, 1.1, 1.2], [1e-4, 2e-4, 3e-4])
+    path.write_text(path.read_text().replace("2.000000e-04", "2.0OOe-04"))
+    with pytest.raises(ch.CharacteriseError, match="not a number"):
+        ch.read_sweep(path)
+
+
+def test_sweep_with_other_columns_fails(tmp_path):
+    path = write_sweep(tmp_path / "s", [1.0, 1.1, 1.2], [1e-4, 2e-4, 3e-4])
+    path.write_text(path.read_text().replace("trip cgg", "cgg trip"))
+    with pytest.raises(ch.CharacteriseError, match="columns"):
+        ch.read_sweep(path)
+
+
+def test_rail_outside_the_sweep_fails(tmp_path):
+    rail, columns = ch.read_sweep(write_sweep(tmp_path / "s", [1.0, 1.1, 1.2], [1e-4, 2e-4, 3e-4]))
+    with pytest.raises(ch.CharacteriseError, match="outside the sweep"):
+        ch.at(rail, columns, 1.21)
+
+
+def row(**changes):
+    base = ch.read_csv((ROOT / "doc" / "gm_cell_characterisation.csv").read_text())[0]
+    return dataclasses.replace(base, **changes)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_picks_the_least_in_either_order(order):
+    rows = [row(corner="a", pinned_gm_us=300.0), row(corner="b", pinned_gm_us=500.0)]
+    rows = [rows[n] for n in order]
+    assert ch.worst(rows, "pinned_gm_us").corner == "a"
+    assert ch.worst(rows, "pinned_gm_us", least=False).corner == "b"
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ch.CharacteriseError, match="no rows"):
+        ch.worst([], "pinned_gm_us")
+
+
+def test_worst_with_a_nan_fails():
+    with pytest.raises(ch.CharacteriseError, match="no finite"):
+        ch.worst([row(pinned_gm_us=math.nan), row()], "pinned_gm_us")
+
+
+def test_table_round_trip():
+    rows = ch.read_csv((ROOT / "doc" / "gm_cell_characterisation.csv").read_text())
+    assert ch.read_csv(ch.to_csv(rows, ["note"])) == rows
+
+
+def test_garbled_table_fails():
+    text = (ROOT / "doc" / "gm_cell_characterisation.csv").read_text().replace(",True,", ",yes,", 1)
+    with pytest.raises(ch.CharacteriseError, match="target_reached = 'yes'"):
+        ch.read_csv(text)
+
+
+def test_committed_table_names_its_run():
+    head = (ROOT / "doc" / "gm_cell_characterisation.csv").read_text().splitlines()[:2]
+    assert head[0] == "# generated by sial-integrator characterise gm_cell; do not edit"
+    assert head[1].startswith("# run: commit ")
+
+
+def test_netlist_devices_and_wiring():
+    extracted = ch.netlist("gm_cell", "extracted", ROOT)
+    fets = sizes.gm_cell()
+    assert len(extracted.devices) == fets["nfet"].fingers + fets["pfet"].fingers
+    assert extracted.wiring > 1e-15
+    assert ch.netlist("gm_cell", "schematic", ROOT).wiring == 0
+
+
+def test_missing_extraction_fails(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="make extracted"):
+        ch.netlist("gm_cell", "extracted", tmp_path)
+
+
+@pytest.mark.parametrize("word, farads", [("1.5e-15", 1.5e-15), ("2.2f", 2.2e-15), ("3fF", 3e-15), ("0.1p", 1e-13)])
+def test_capacitance_words(word, farads):
+    assert ch.farads(word) == pytest.approx(farads)
+
+
+def test_garbled_capacitance_fails():
+    with pytest.raises(ch.CharacteriseError, match="cannot read"):
+        ch.farads("1.5x")
