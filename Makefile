@@ -9,7 +9,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all layouts netlists extracted signoff test equations characterise lock references clean
+.PHONY: all layouts netlists extracted signoff test equations characterise first-cut lock references clean
 
 all: signoff
 
@@ -50,6 +50,9 @@ equations: $(TOOL)
 # outside CI: these rewrite committed files under doc/ and sial_integrator/
 characterise: $(TOOL) $(EXTRACTED)
 	$(TOOL) characterise gm_cell
+
+first-cut: $(TOOL)
+	$(TOOL) first-cut
 
 # the locked specification and the reference documents, copied from the shared folder
 lock:

@@ -257,6 +257,9 @@ def _cell(value):
     return str(value)
 
 
+READERS = {str: str, float: float, bool: lambda word: {"True": True, "False": False}[word]}
+
+
 def read_csv(text):
     lines = [line for line in text.splitlines() if not line.startswith("#")]
     reader = csv.reader(lines)
@@ -270,7 +273,7 @@ def read_csv(text):
         values = {}
         for field, word in zip(fields(Row), words):
             try:
-                values[field.name] = {"str": str, "float": float, "bool": lambda w: {"True": True, "False": False}[w]}[field.type](word)
+                values[field.name] = READERS[field.type](word)
             except (KeyError, ValueError):
                 raise CharacteriseError(f"row {number}: {field.name} = {word!r} cannot be read") from None
         rows.append(Row(**values))

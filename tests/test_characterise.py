@@ -39,18 +39,16 @@ def test_one_finger_inverter_against_the_study(tmp_path, corner_name, process, t
     assert point.ft / 1e9 == pytest.approx(expected.ft_ghz, abs=0.006)
 
 
-# the drawn 10/20 um cell has 2 um nfet and 4 um pfet fingers: the same at tt, where the kit's corner
-# threshold shift is nil, and less gm at ss -40 C, where that shift grows as the finger narrows
+# the drawn 10/20 um cell has 2 um nfet and 4 um pfet fingers, which fall in other model bins than the
+# study's single 10 um and 20 um devices: about 12 % less gm at the study's rail, and a little more less
+# at ss -40 C, where the kit's corner threshold shift grows as the finger narrows
 
-def test_drawn_cell_against_the_study(tmp_path):
-    net = ch.netlist("gm_cell_10_20", "schematic")
-    typical = study_row(0, "tt", 27)
-    rail, columns = sweep(net, decks.corner("typical"), tmp_path / "typical")
-    assert ch.at(rail, columns, typical.rail).gm * 1e6 == pytest.approx(typical.gm_us, rel=0.01)
-    cold = study_row(0, "ss", -40)
-    rail, columns = sweep(net, decks.corner("slow_cold"), tmp_path / "cold")
-    ratio = ch.at(rail, columns, cold.rail).gm * 1e6 / cold.gm_us
-    assert 0.6 < ratio < 0.95
+@pytest.mark.parametrize("corner_name, process, temp", [("typical", "tt", 27), ("slow_cold", "ss", -40)])
+def test_drawn_cell_against_the_study(tmp_path, corner_name, process, temp):
+    expected = study_row(0, process, temp)
+    rail, columns = sweep(ch.netlist("gm_cell_10_20", "schematic"), decks.corner(corner_name), tmp_path)
+    ratio = ch.at(rail, columns, expected.rail).gm * 1e6 / expected.gm_us
+    assert 0.8 < ratio < 0.95
 
 
 # the extraction adds wiring at the input and leaves the DC behaviour alone

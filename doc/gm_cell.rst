@@ -1,0 +1,64 @@
+gm_cell
+=======
+
+gm_cell is the inverter transconductor that every stage of the Nauta integrator repeats. It holds one sky130_fd_pr__nfet_01v8 and one sky130_fd_pr__pfet_01v8 at L = 0.15 um, each drawn as eight fingers (2 um for the nfet, 4 um for the pfet), so 16/32 um in all. The pfet body is tied to the cell's own rail, not to vdd, because the transconductors run from the regulated rail vgm.
+
+======  =========  ==========================================
+port    direction  description
+======  =========  ==========================================
+in      input      gate of both devices
+out     output     drains of both devices
+vgm     supply     transconductor rail, pfet source and body
+vss     supply     nfet source and body
+======  =========  ==========================================
+
+gm_cell_10_20 is the same circuit at 10/20 um (five fingers each), the size of the inverter rail sweep of the plan. It is drawn and signed off beside the unit so that both sizes can be characterised from their extracted netlists.
+
+Layout
+------
+
+``sial_integrator.layout`` writes a Magic Tcl script that draws each device with Magic's sky130 generator in a cell of its own, with a guard ring (a substrate ring for the nfet, an n-well ring for the pfet). At L = 0.15 um the generator alternates the gate contacts between the top and the bottom of the fingers, so both rows are strapped in metal1 and joined by a metal1 bar left of the rings. The odd source/drain columns carry the output on metal2 to a bar between the devices. The even columns go on metal2 to the rails, which are metal1 over the outer sides of the guard rings.
+
+In the run of ``make`` at commit 69e6c5d both cells pass the kit's KLayout DRC deck, Magic's full DRC, LVS and extraction in ``signoff run``. gm_cell covers 67.5 um2 and gm_cell_10_20 51.2 um2. The extraction adds 7.8 fF of wiring to the gm_cell input (to out, vgm and vss), about 22 percent of the device Cgg at the regulated rail.
+
+Schematic
+---------
+
+The schematic writes one instance per finger. The kit's corner models shift the threshold by an amount that grows as the instance's w falls, and they read the instance's w, not the finger's. A single instance of W = 16 um with nf = 8 gets a 16 um device's shift while each drawn finger is 2 um wide, which overstates its current at ss by 16 percent at -40 C (a single nfet at Vgs = Vds = 0.7 V). With one instance per finger the schematic and the extraction give the same DC figures at every corner, and ``signoff``'s LVS merges the parallel fingers.
+
+Characterisation
+----------------
+
+``sial-integrator characterise gm_cell`` sweeps the rail of each cell, self-biased with its input on its output, at the five corners of the specification and at five crossings (ff hot at 1.62 V, sf and fs cold at 1.62 V and hot at 1.98 V). It reads the gm, gds and Cgg of every device, adds the extracted wiring on the input to Cgg, and reports two points: the rail at which gm reaches the regulated 880 uS, and the pinned rail, vdd less 60 mV. The tables, the square-law fit at each point and the plot of gm against the rail are in ``gm_cell_characterisation.rst``, ``.csv`` and ``.png``, which name the run that made them (commit 69e6c5d, 40 ngspice runs).
+
+At the regulated rail the unit draws 21 to 35 uA. gm/gds is 8.5 (fast_hot) to 14.8 (slow_hot), and 16.5 at slow_cold, where the rail pins. The trip voltage lies between 0.595 V (fast_hot) and 0.697 V (slow_cold), and between 0.576 V and 0.748 V at the crossings.
+
+At slow_cold the rail pins at 1.56 V and the target is not reached:
+
+==============  ==========  =======  =====  ========  ========
+cell            netlist     gm (uS)  I (uA)  Cgg (fF)  fT (GHz)
+==============  ==========  =======  =====  ========  ========
+gm_cell         extracted   373      8.3    41.7      1.43
+gm_cell         schematic   373      8.3    33.9      1.75
+gm_cell_10_20   extracted   233      5.2    26.6      1.40
+gm_cell_10_20   schematic   233      5.2    21.2      1.75
+==============  ==========  =======  =====  ========  ========
+
+sf_cold does not reach the target either (785 uS for the unit), and the 10/20 cell also misses it at fs_cold.
+
+These are lower than the rail sweep of the plan (304 uS and 486 uS at 1.57 V for single 10 um and 16 um devices). Two effects add up. The sweep's single wide devices fall in other model bins than 2 um and 4 um fingers, which carry about 12 percent less gm at the same rail at tt. At ss the kit's threshold shift is larger for narrow fingers, which takes a few percent more, and the pinned rail here is 10 mV lower. Wider fingers would recover part of the slow_cold gm, at the cost of a longer cell.
+
+Cross-checks
+------------
+
+Each is a test in ``tests/test_characterise.py`` that runs its own simulations:
+
+* The study's 10/20 um inverter, written as single devices, reproduces the rail sweep's printed gm, current, gm/gds, trip voltage and fT at tt and at ss -40 C, read at the sweep's own rail, to the printed precision.
+* The drawn 10/20 um schematic gives 0.88 (tt) and 0.86 (ss -40 C) of the sweep's gm at the sweep's rail, for the finger reasons above. The test holds the ratio between 0.8 and 0.95.
+* The extracted and the schematic gm_cell agree in gm and current within 1 percent at tt and 1.4 V, and the extracted Cgg is 1.05 to 1.5 times the schematic's.
+* The square law with beta_n = 19.92 mA/V2, V_TN = 0.646 V, beta_p = 11.03 mA/V2 and |V_TP| = 0.669 V, fitted to the extracted sweep over 1.64 V to 1.84 V at tt, gives 6.29 mS at a rail of 1.74 V, against 6.01 mS simulated. Fitted over ±100 mV about the regulated rail, the square law overestimates gm by 8 to 15 percent at the regulated corners (``fit_gm_us`` in the table).
+
+Batch runner
+------------
+
+The characterisation ran twice, one run after the other, on the same 8-core machine: with the process pool (8 workers) in 32 s and serially in 189 s, 5.9 times longer. Another session's simulations shared the machine during both runs, so the ratio is a lower bound of what the pool gives on an idle machine. Both runs gave the same table.

@@ -23,15 +23,19 @@ On a fresh machine, two commands:
     make          # builds every netlist and layout from source, then runs signoff run signoff/correlator.toml
     make test     # runs the unit tests
 
-Both create `.venv` and install what they need into it. Generated files go to `build/` (Tcl, Magic cells, GDS, netlists) and are not committed, except the schematics in `cells/`, which say that they are generated and by which module. `make` checks that the committed schematics equal freshly built ones.
+Both create `.venv` and install what they need into it. Generated files go to `build/` (Tcl, Magic cells, GDS, netlists, extractions, ngspice runs) and are not committed, except the schematics in `cells/`, the characterisation tables in `doc/` and `sial_integrator/sizes.toml`, which each say that they are generated and by which command. `make` checks that the committed schematics equal freshly built ones.
 
 The command line tool is `sial-integrator` in the venv:
 
     .venv/bin/sial-integrator schematic gm_cell --folder cells
     .venv/bin/sial-integrator layout gm_cell --folder build/gds
     .venv/bin/sial-integrator equations --sweep tests/fixtures/inverter_sweep.txt
+    .venv/bin/sial-integrator characterise gm_cell
+    .venv/bin/sial-integrator first-cut
 
-`equations` prints the design equations as tables (`make equations`); `doc/equations.rst` discusses them. The reference documents are copied into `sial_integrator/references/` and the inverter rail sweep into `tests/fixtures/` by `make references`.
+`equations` prints the design equations as tables (`make equations`); `doc/equations.rst` discusses them. `characterise` sweeps the rail of gm_cell and gm_cell_10_20, schematic and extracted, at every corner and crossing with the batch runner, and writes `doc/gm_cell_characterisation.*` (`make characterise`, under a minute on 8 cores). `first-cut` sizes the integrator from that table and writes `sial_integrator/sizes.toml` (`make first-cut`). Neither runs in `make` or CI; their outputs are committed with the run that made them. `doc/gm_cell.rst` and `doc/first_cut.rst` discuss the results.
+
+The decks are Jinja2 templates in `sial_integrator/templates/`, rendered for a corner of `signoff/correlator.limits.toml`, and the runner runs them in a process pool, one ngspice thread and one folder a run. The reference documents are copied into `sial_integrator/references/` and the inverter rail sweep into `tests/fixtures/` by `make references`.
 
 ## Sign-off
 
@@ -42,7 +46,8 @@ Sign-off is the machine's `signoff` command, configured in `signoff/correlator.t
 | cell | contents | state |
 |---|---|---|
 | gm_cell | inverter transconductor, one nfet_01v8 (16 um) and one pfet_01v8 (32 um) at L = 0.15 um, eight fingers each, pfet body on the cell's rail vgm | drawn; DRC, LVS and extraction pass |
-| bias, integrator, multiplier, correlator | see `doc/` | not built yet |
+| gm_cell_10_20 | the same at 10/20 um, five fingers each, for comparison with the inverter rail sweep of the plan | drawn; DRC, LVS and extraction pass |
+| bias, integrator, multiplier, correlator | first-cut integrator sizes in `doc/first_cut.rst` | not built yet |
 
 The gm_cell ports are `in`, `out`, `vgm` (the transconductor rail, also the pfet body) and `vss`. The drawn cells and their device sizes are in `sial_integrator/cells.toml`.
 
