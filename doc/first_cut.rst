@@ -1,7 +1,7 @@
 First cut of the integrator
 ===========================
 
-``sial-integrator first-cut`` sizes the integrator core from the equation layer and the characterised gm_cell (``make first-cut``). It reads the extracted gm_cell rows of ``gm_cell_characterisation.csv``, simulates a 10 um and a 5 um MIM at each corner of the specification to get the capacitor's area and edge terms, and writes ``sial_integrator/sizes.toml``, which names its inputs and its run. The figures below are from the run at commit 69e6c5d on 2026-12-21, on the characterisation of the same commit.
+``sial-integrator first-cut`` sizes the integrator core from the equation layer and the characterised gm_cell (``make first-cut``). It reads the extracted gm_cell rows of ``gm_cell_characterisation.csv``, simulates a 10 um and a 5 um MIM at each corner of the specification to get the capacitor's area and edge terms, and writes ``sial_integrator/sizes.toml``, which names its inputs and its run. The figures below are from the run at commit 9057ed7 on 2026-12-21, on the characterisation made at commit 69e6c5d.
 
 Method
 ------
