@@ -12,9 +12,10 @@ from . import decks, equations, runner, sizes
 RAIL_START = 0.8
 RAIL_STEP = 0.005
 FIT_SPAN = 0.1
-COLUMNS = ("gm", "gds", "current", "trip", "cgg")
+AC_FREQUENCY = 10e6
+COLUMNS = ("gm", "gds", "current", "trip", "cgg_model")
+FIGURES = ("trip", "current", "gm", "cin", "gds", "cout")
 DEVICE = re.compile(r"^(x\S+)\s+(?:\S+\s+){4}(sky130_fd_pr__[np]fet_01v8)\b", re.I)
-CAPACITOR = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.I)
 
 
 class CharacteriseError(RuntimeError):
@@ -27,11 +28,10 @@ class Netlist:
     view: str
     path: Path
     devices: tuple
-    wiring: float
 
 
 def netlist(cell, view, root=".", path=None):
-    """The cell's schematic or its extraction by signoff, with its device paths and the wiring on its input."""
+    """The cell's schematic or its extraction by signoff, with the paths of its devices in a deck."""
     if view not in ("schematic", "extracted"):
         raise CharacteriseError(f"a view is schematic or extracted, not {view}")
     path = Path(path) if path else Path(root) / ("cells" if view == "schematic" else "build/extracted") / f"{cell}.spice"
@@ -42,33 +42,25 @@ def netlist(cell, view, root=".", path=None):
     body = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)^\.ends", text, re.S | re.M | re.I)
     if not body:
         raise CharacteriseError(f"{path} has no .subckt {cell}")
-    devices, models, wiring = [], set(), 0.0
+    devices, models = [], set()
     for line in body[1].splitlines():
         if match := DEVICE.match(line):
             devices.append(f"@m.xdut.{match[1].lower()}.m{match[2].lower()}")
             models.add(match[2].lower())
-        elif match := CAPACITOR.match(line):
-            if "in" in (match[1].lower(), match[2].lower()):
-                wiring += farads(match[3])
     if models != {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}:
         raise CharacteriseError(f"{path}: an inverter cell needs nfet_01v8 and pfet_01v8 devices")
-    return Netlist(cell, view, path.resolve(), tuple(devices), wiring)
+    return Netlist(cell, view, path.resolve(), tuple(devices))
 
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def farads(word):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?f?", word.lower())
-    if not match:
-        raise CharacteriseError(f"cannot read the capacitance {word}")
-    return float(match[1]) * SUFFIXES.get(match[2] or "", 1.0)
-
-
-def deck(net, corner):
+def sweep_deck(net, corner):
     return decks.render("gm_cell_sweep.j2", corner, title=f"{net.cell} {net.view} rail sweep", netlist=net.path,
-                        cell=net.cell, devices=net.devices, wiring=f"{net.wiring:.6e}",
-                        rail_start=RAIL_START, rail_stop=corner.vdd, rail_step=RAIL_STEP)
+                        cell=net.cell, devices=net.devices, rail_start=RAIL_START, rail_stop=corner.vdd, rail_step=RAIL_STEP)
+
+
+def ac_deck(net, corner, rails):
+    """Small-signal figures at the terminals, at each of rails {name: volts}."""
+    return decks.render("gm_cell_ac.j2", corner, title=f"{net.cell} {net.view} small signal", netlist=net.path,
+                        cell=net.cell, points=rails, frequency=AC_FREQUENCY)
 
 
 def run_name(net, corner):
@@ -99,12 +91,15 @@ def read_sweep(path):
 
 @dataclass(frozen=True)
 class Point:
+    """The cell at one rail: gm and gds in S, current in A, trip in V, cgg (gate, output shorted) and cout in F."""
+
     rail: float
     gm: float
     current: float
     gm_gds: float
     trip: float
     cgg: float
+    cout: float = math.nan
 
     @property
     def ft(self):
@@ -112,23 +107,39 @@ class Point:
 
 
 def at(rail, columns, value):
+    """The point of the DC sweep at a rail, with the model's device cgg."""
     if not rail[0] <= value <= rail[-1]:
         raise CharacteriseError(f"rail {value:g} V is outside the sweep {rail[0]:g} to {rail[-1]:g} V")
     pick = {name: float(numpy.interp(value, rail, columns[name])) for name in COLUMNS}
-    if pick["gds"] <= 0 or pick["cgg"] <= 0 or pick["gm"] <= 0:
+    if pick["gds"] <= 0 or pick["cgg_model"] <= 0 or pick["gm"] <= 0:
         raise CharacteriseError(f"at {value:g} V the sweep has gm, gds or Cgg that is not above zero")
-    return Point(value, pick["gm"], pick["current"], pick["gm"] / pick["gds"], pick["trip"], pick["cgg"])
+    return Point(value, pick["gm"], pick["current"], pick["gm"] / pick["gds"], pick["trip"], pick["cgg_model"])
+
+
+def measured(values, name, rail):
+    """The point that the small-signal deck printed under name, at rail."""
+    try:
+        figures = {figure: values[f"{name}_{figure}"] for figure in FIGURES}
+    except KeyError as missing:
+        raise CharacteriseError(f"the small-signal run printed no {missing.args[0]}") from None
+    if min(figures["gm"], figures["gds"], figures["cin"], figures["cout"]) <= 0:
+        raise CharacteriseError(f"at {rail:g} V the small-signal run gives gm, gds or a capacitance that is not above zero")
+    return Point(rail, figures["gm"], figures["current"], figures["gm"] / figures["gds"], figures["trip"], figures["cin"], figures["cout"])
 
 
 def target_rail(rail, gm, target, pinned):
-    """The lowest rail at or below pinned where gm reaches target, interpolated; None if it never does."""
+    """The lowest rail at or below pinned where gm reaches target; None if it never does.
+
+    gm grows about exponentially with the rail below strong inversion, so the step is interpolated in log(gm).
+    """
     reached = numpy.nonzero((gm >= target) & (rail <= pinned + 1e-9))[0]
     if not len(reached):
         return None
     k = reached[0]
-    if k == 0:
+    if k == 0 or gm[k - 1] <= 0:
         raise CharacteriseError(f"gm is above the target already at the start of the sweep, {rail[0]:g} V")
-    return float(rail[k - 1] + (target - gm[k - 1]) * (rail[k] - rail[k - 1]) / (gm[k] - gm[k - 1]))
+    share = math.log(target / gm[k - 1]) / math.log(gm[k] / gm[k - 1])
+    return float(rail[k - 1] + share * (rail[k] - rail[k - 1]))
 
 
 @dataclass(frozen=True)
@@ -153,7 +164,7 @@ def fit(rail, columns, around):
     slope_p, intercept_p = numpy.polyfit(rail[window] - columns["trip"][window], root, 1)
     if slope_n <= 0 or slope_p <= 0:
         raise CharacteriseError(f"the square-law fit about {around:g} V has no positive slope")
-    return Fit(2 * slope_n ** 2, -intercept_n / slope_n, 2 * slope_p ** 2, -intercept_p / slope_p)
+    return Fit(float(2 * slope_n ** 2), float(-intercept_n / slope_n), float(2 * slope_p ** 2), float(-intercept_p / slope_p))
 
 
 @dataclass(frozen=True)
@@ -173,6 +184,7 @@ class Row:
     target_gm_gds: float
     target_trip: float
     target_cgg_ff: float
+    target_cout_ff: float
     target_ft_ghz: float
     pinned_rail: float
     pinned_gm_us: float
@@ -180,6 +192,7 @@ class Row:
     pinned_gm_gds: float
     pinned_trip: float
     pinned_cgg_ff: float
+    pinned_cout_ff: float
     pinned_ft_ghz: float
     fit_beta_n: float
     fit_vtn: float
@@ -188,21 +201,47 @@ class Row:
     fit_gm_us: float
 
 
-def analyse(net, corner, path, rail_settings=None):
+@dataclass(frozen=True)
+class Rails:
+    """What the DC sweep gives: the pinned rail, the target rail (None where gm never reaches it), the devices' gm
+    at each, and the square-law fit about the operating rail."""
+
+    pinned: float
+    reached: float
+    gm: dict
+    square: Fit
+
+    def wanted(self):
+        return {"pinned": self.pinned} | ({"target": self.reached} if self.reached is not None else {})
+
+
+def rails(corner, path, rail_settings=None):
     settings = rail_settings or sizes.rail()
     rail, columns = read_sweep(path)
     pinned = round(corner.vdd - settings.headroom, 6)
-    pinned_point = at(rail, columns, pinned)
     reached = target_rail(rail, columns["gm"], settings.gm_target, pinned)
-    target = at(rail, columns, reached) if reached is not None else pinned_point
-    square = fit(rail, columns, target.rail)
+    gm = {"pinned": at(rail, columns, pinned).gm} | ({"target": at(rail, columns, reached).gm} if reached is not None else {})
+    return Rails(pinned, reached, gm, fit(rail, columns, reached if reached is not None else pinned))
+
+
+GM_AGREEMENT = 0.02
+
+
+def make_row(net, corner, found, values):
+    points = {name: measured(values, name, rail) for name, rail in found.wanted().items()}
+    for name, point in points.items():
+        if abs(point.gm / found.gm[name] - 1) > GM_AGREEMENT:
+            raise CharacteriseError(f"{net.cell} {net.view} at {corner.name}: gm at the terminals ({point.gm * 1e6:.1f} uS) and "
+                                    f"of the devices ({found.gm[name] * 1e6:.1f} uS) differ by more than {GM_AGREEMENT:.0%}")
+    pinned_point = points["pinned"]
+    target = points.get("target", pinned_point)
+    square = found.square
     try:
         fitted_gm = square.predict(target.rail).gm
     except equations.EquationError:
         fitted_gm = math.nan
-    widths = _widths(net)
-    return Row(net.cell, net.view, corner.name, corner.process, corner.vdd, corner.temp, *widths,
-               reached is not None, *_figures(target), *_figures(pinned_point),
+    return Row(net.cell, net.view, corner.name, corner.process, corner.vdd, corner.temp, *_widths(net),
+               found.reached is not None, *_figures(target), *_figures(pinned_point),
                square.beta_n, square.vtn, square.beta_p, square.vtp, fitted_gm * 1e6)
 
 
@@ -214,7 +253,7 @@ def _widths(net):
 
 
 def _figures(point):
-    return (point.rail, point.gm * 1e6, point.current * 1e6, point.gm_gds, point.trip, point.cgg * 1e15, point.ft / 1e9)
+    return (point.rail, point.gm * 1e6, point.current * 1e6, point.gm_gds, point.trip, point.cgg * 1e15, point.cout * 1e15, point.ft / 1e9)
 
 
 def every_corner(path=decks.LIMITS):
@@ -229,11 +268,18 @@ def plan(cells, views=("extracted", "schematic"), corners=None, root="."):
 
 
 def characterise(cells, folder, workers=None, views=("extracted", "schematic"), corners=None, progress=None):
+    """Rows of the table, and the folder of each DC sweep by (cell, view, corner)."""
     points = plan(cells, views, corners)
-    runs = [runner.Run(run_name(net, corner), deck(net, corner), expect=("points",), files=("sweep.data",)) for net, corner in points]
-    results = runner.require(runner.run(runs, folder, workers=workers, progress=progress))
-    rows = [analyse(net, corner, result.folder / "sweep.data") for (net, corner), result in zip(points, results)]
-    return rows, {(row.cell, row.view, row.corner): result.folder for row, result in zip(rows, results)}
+    folder = Path(folder)
+    runs = [runner.Run(run_name(net, corner), sweep_deck(net, corner), ("points",), ("sweep.data",)) for net, corner in points]
+    sweeps = runner.require(runner.run(runs, folder / "sweep", workers=workers, progress=progress))
+    found = [rails(corner, result.folder / "sweep.data") for (net, corner), result in zip(points, sweeps)]
+    runs = [runner.Run(run_name(net, corner), ac_deck(net, corner, one.wanted()),
+                       tuple(f"{name}_{figure}" for name in one.wanted() for figure in FIGURES))
+            for (net, corner), one in zip(points, found)]
+    small = runner.require(runner.run(runs, folder / "ac", workers=workers, progress=progress))
+    rows = [make_row(net, corner, one, result.values) for (net, corner), one, result in zip(points, found, small)]
+    return rows, {(one.cell, one.view, one.corner): result.folder for one, result in zip(rows, sweeps)}
 
 
 # tables
@@ -304,14 +350,15 @@ def rst_tables(rows):
             lines += [f"{cell}, {first.wn:g}/{first.wp:g} um, {view}", "-" * len(f"{cell}, {first.wn:g}/{first.wp:g} um, {view}"), ""]
             for where, title in (("target", "At the rail where gm reaches the target"), ("pinned", "At the pinned rail")):
                 lines += [title + ":", ""]
-                header = ["corner", "rail (V)", "gm (uS)", "I (uA)", "gm/gds", "trip (V)", "Cgg (fF)", "fT (GHz)"]
+                header = ["corner", "rail (V)", "gm (uS)", "I (uA)", "gm/gds", "trip (V)", "Cgg (fF)", "Cout (fF)", "fT (GHz)"]
                 body = []
-                for row in group:
-                    figures = [getattr(row, f"{where}_{name}") for name in ("rail", "gm_us", "current_ua", "gm_gds", "trip", "cgg_ff", "ft_ghz")]
-                    if where == "target" and not row.target_reached:
-                        body.append([row.corner, "not reached"] + [""] * 6)
+                for one in group:
+                    names = ("rail", "gm_us", "current_ua", "gm_gds", "trip", "cgg_ff", "cout_ff", "ft_ghz")
+                    figures = [getattr(one, f"{where}_{name}") for name in names]
+                    if where == "target" and not one.target_reached:
+                        body.append([one.corner, "not reached"] + [""] * 7)
                         continue
-                    body.append([row.corner] + [f"{value:.{digits}f}" for value, digits in zip(figures, (3, 0, 1, 1, 3, 1, 2))])
+                    body.append([one.corner] + [f"{value:.{digits}f}" for value, digits in zip(figures, (3, 0, 1, 1, 3, 1, 1, 2))])
                 lines += _simple_table(header, body) + [""]
     return "\n".join(lines)
 

@@ -14,8 +14,14 @@ FIXTURES = Path(__file__).parent / "fixtures"
 
 
 def sweep(net, corner, folder):
-    result, = runner.require(runner.run([runner.Run("sweep", ch.deck(net, corner), ("points",), ("sweep.data",))], folder, workers=1))
+    result, = runner.require(runner.run([runner.Run("sweep", ch.sweep_deck(net, corner), ("points",), ("sweep.data",))], folder, workers=1))
     return ch.read_sweep(result.folder / "sweep.data")
+
+
+def small_signal(net, corner, rail, folder):
+    expect = tuple(f"point_{figure}" for figure in ch.FIGURES)
+    result, = runner.require(runner.run([runner.Run("ac", ch.ac_deck(net, corner, {"point": rail}), expect)], folder, workers=1))
+    return ch.measured(result.values, "point", rail)
 
 
 def study_row(block, process, temp):
@@ -51,18 +57,32 @@ def test_drawn_cell_against_the_study(tmp_path, corner_name, process, temp):
     assert 0.8 < ratio < 0.95
 
 
-# the extraction adds wiring at the input and leaves the DC behaviour alone
+# the extraction adds wiring at the input and the output and leaves the DC behaviour alone;
+# at tt and 1.4 V the extracted input is about 8 fF (16 %) and the output about 21 fF above the schematic's
 
 def test_extracted_against_schematic(tmp_path):
     corner = decks.corner("typical")
-    figures = {}
-    for view in ("schematic", "extracted"):
-        rail, columns = sweep(ch.netlist("gm_cell", view, ROOT), corner, tmp_path / view)
-        figures[view] = ch.at(rail, columns, 1.4)
+    figures = {view: small_signal(ch.netlist("gm_cell", view, ROOT), corner, 1.4, tmp_path / view) for view in ("schematic", "extracted")}
     schematic, extracted = figures["schematic"], figures["extracted"]
     assert extracted.gm == pytest.approx(schematic.gm, rel=0.01)
     assert extracted.current == pytest.approx(schematic.current, rel=0.01)
     assert 1.05 < extracted.cgg / schematic.cgg < 1.5
+    assert 1.5 < extracted.cout / schematic.cout < 4
+
+
+# the small-signal deck against the DC sweep: the same gm at the terminals as from the devices, and an input
+# capacitance above the model's device cgg by the gate overlap, which that figure leaves out
+
+def test_small_signal_against_the_sweep(tmp_path):
+    net = ch.netlist("gm_cell", "schematic", ROOT)
+    corner = decks.corner("typical")
+    rail, columns = sweep(net, corner, tmp_path / "sweep")
+    dc = ch.at(rail, columns, 1.4)
+    ac = small_signal(net, corner, 1.4, tmp_path / "ac")
+    assert ac.gm == pytest.approx(dc.gm, rel=0.01)
+    assert ac.gm_gds == pytest.approx(dc.gm_gds, rel=0.02)
+    assert ac.trip == pytest.approx(dc.trip, abs=1e-4)
+    assert 1.1 < ac.cgg / dc.cgg < 1.6
 
 
 # square law at the typical corner, rail 1.74 V, from the fit of the extracted sweep over 1.64 to 1.84 V:
@@ -86,14 +106,16 @@ def write_sweep(path, rail, gm, gds=None, current=None, trip=None, cgg=None):
     n = len(rail)
     columns = [rail, gm, gds or [g / 10 for g in gm], current or [1e-6 * (k + 1) for k in range(n)],
                trip or [0.6] * n, cgg or [40e-15] * n]
-    lines = ["v-sweep gm gds current trip cgg"] + [" ".join(f"{column[k]:.6e}" for column in columns) for k in range(n)]
+    lines = ["v-sweep gm gds current trip cgg_model"] + [" ".join(f"{column[k]:.6e}" for column in columns) for k in range(n)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
+# 880 uS between 800 uS at 1.1 V and 960 uS at 1.2 V: 1.1 + 0.1 ln(1.1) / ln(1.2) = 1.15228 V
+
 def test_target_rail_interpolates(tmp_path):
     rail, columns = ch.read_sweep(write_sweep(tmp_path / "s", [1.0, 1.1, 1.2, 1.3], [400e-6, 800e-6, 960e-6, 1200e-6]))
-    assert ch.target_rail(rail, columns["gm"], 880e-6, 1.3) == pytest.approx(1.15)
+    assert ch.target_rail(rail, columns["gm"], 880e-6, 1.3) == pytest.approx(1.15228, abs=1e-5)
 
 
 def test_target_past_the_pinned_rail_is_not_reached(tmp_path):
@@ -116,7 +138,7 @@ def test_garbled_sweep_fails(tmp_path):
 
 def test_sweep_with_other_columns_fails(tmp_path):
     path = write_sweep(tmp_path / "s", [1.0, 1.1, 1.2], [1e-4, 2e-4, 3e-4])
-    path.write_text(path.read_text().replace("trip cgg", "cgg trip"))
+    path.write_text(path.read_text().replace("trip cgg_model", "cgg_model trip"))
     with pytest.raises(ch.CharacteriseError, match="columns"):
         ch.read_sweep(path)
 
@@ -167,12 +189,22 @@ def test_committed_table_names_its_run():
     assert head[1].startswith("# run: commit ")
 
 
-def test_netlist_devices_and_wiring():
-    extracted = ch.netlist("gm_cell", "extracted", ROOT)
+def test_netlist_devices():
     fets = sizes.gm_cell()
-    assert len(extracted.devices) == fets["nfet"].fingers + fets["pfet"].fingers
-    assert extracted.wiring > 1e-15
-    assert ch.netlist("gm_cell", "schematic", ROOT).wiring == 0
+    for view in ("schematic", "extracted"):
+        assert len(ch.netlist("gm_cell", view, ROOT).devices) == fets["nfet"].fingers + fets["pfet"].fingers
+
+
+def test_small_signal_run_without_a_figure_fails():
+    values = {f"pinned_{figure}": 1e-3 for figure in ch.FIGURES if figure != "cout"}
+    with pytest.raises(ch.CharacteriseError, match="printed no pinned_cout"):
+        ch.measured(values, "pinned", 1.56)
+
+
+def test_negative_capacitance_fails():
+    values = {f"pinned_{figure}": 1e-3 for figure in ch.FIGURES} | {"pinned_cin": -1e-15}
+    with pytest.raises(ch.CharacteriseError, match="not above zero"):
+        ch.measured(values, "pinned", 1.56)
 
 
 def test_missing_extraction_fails(tmp_path):
@@ -180,11 +212,3 @@ def test_missing_extraction_fails(tmp_path):
         ch.netlist("gm_cell", "extracted", tmp_path)
 
 
-@pytest.mark.parametrize("word, farads", [("1.5e-15", 1.5e-15), ("2.2f", 2.2e-15), ("3fF", 3e-15), ("0.1p", 1e-13)])
-def test_capacitance_words(word, farads):
-    assert ch.farads(word) == pytest.approx(farads)
-
-
-def test_garbled_capacitance_fails():
-    with pytest.raises(ch.CharacteriseError, match="cannot read"):
-        ch.farads("1.5x")

@@ -14,11 +14,11 @@ let gm = {% for device in devices %}{{ device }}[gm]{{ " + " if not loop.last }}
 
 let gds = {% for device in devices %}{{ device }}[gds]{{ " + " if not loop.last }}{% endfor %}
 
-let cgg = {{ wiring }} + {% for device in devices %}{{ device }}[cgg]{{ " + " if not loop.last }}{% endfor %}
+let cgg_model = {% for device in devices %}{{ device }}[cgg]{{ " + " if not loop.last }}{% endfor %}
 
 let current = -i(vrail)
 let trip = v(out)
-wrdata sweep.data gm gds current trip cgg
+wrdata sweep.data gm gds current trip cgg_model
 let points = length(gm)
 print points
 .endc
