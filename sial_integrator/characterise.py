@@ -224,7 +224,8 @@ def rails(corner, path, rail_settings=None):
     return Rails(pinned, reached, gm, fit(rail, columns, reached if reached is not None else pinned))
 
 
-GM_AGREEMENT = 0.02
+# terminal gm falls below the devices' own by their series resistance, 2 % at 6 mS
+GM_AGREEMENT = 0.05
 
 
 def make_row(net, corner, found, values):
