@@ -22,6 +22,7 @@ UGF_FAST = 900e6
 TRIM_BITS = 4
 STEP_FRACTION = 40
 MISMATCH_STEPS = 3
+COLD_MARGIN = 1.05  # over the specification's least UGF, where the budget is out of reach
 MIM_SIDE_MIN = 2.0
 MIM_SIDES = ((10.0, 10.0), (5.0, 5.0))
 
@@ -127,26 +128,36 @@ class Cut:
     trim_nfet: tuple
     trim_pfet: tuple
     gm1_regulated: float
+    cold_aim: float
+    cold_ceiling: float
 
 
-def size_x1(points, mim_per_corner, cold="slow_cold", most=64):
-    """The fewest X1 fingers for which a MIM of at least the least side puts the cold corner on its budget.
+def ceiling(point):
+    """The UGF that an X1 of any size approaches when its own node capacitance swamps the rest."""
+    return point.gm / (2 * math.pi * NODE_CGG * point.cgg)
 
-    Returns the fingers and the MIM's side.
+
+def size_x1(points, mim_per_corner, aims, cold="slow_cold", most=64):
+    """The fewest X1 fingers for which a MIM of at least the least side puts the cold corner on the first aim
+    that any X1 up to most fingers reaches.
+
+    Returns the fingers, the MIM's side and the aim met.
     """
     unit = sizes.gm_cell()["nfet"].fingers
     point = points[cold]
-    for fingers in range(unit, most + 1):
-        scale = fingers / unit
-        mim = point.gm * scale / (2 * math.pi * UGF_COLD) - NODE_CGG * scale * point.cgg - NODE_WIRING - LOAD
-        if mim > 0 and (side := mim_per_corner[cold].side(mim)) >= MIM_SIDE_MIN:
-            return fingers, side
-    raise FirstCutError(f"no X1 up to {most} fingers puts {cold} at {UGF_COLD / 1e6:g} MHz with a MIM")
+    for aim in aims:
+        for fingers in range(unit, most + 1):
+            scale = fingers / unit
+            mim = point.gm * scale / (2 * math.pi * aim) - NODE_CGG * scale * point.cgg - NODE_WIRING - LOAD
+            if mim > 0 and (side := mim_per_corner[cold].side(mim)) >= MIM_SIDE_MIN:
+                return fingers, side, aim
+    raise FirstCutError(f"no X1 up to {most} fingers puts {cold} at {', '.join(f'{aim / 1e6:g}' for aim in aims)} MHz "
+                        f"with a MIM; its ceiling is {ceiling(point) / 1e6:.0f} MHz")
 
 
-def cut(rows, corners, mim_per_corner, gain_db):
+def cut(rows, corners, mim_per_corner, gain_db, least_ugf):
     points = operating_points(rows, corners)
-    fingers, side = size_x1(points, mim_per_corner)
+    fingers, side, aim = size_x1(points, mim_per_corner, (UGF_COLD, least_ugf * COLD_MARGIN))
     scale = fingers / sizes.gm_cell()["nfet"].fingers
     mim_typical = mim_per_corner["typical"].capacitance(side)
     factors = {name: mim_per_corner[name].capacitance(side) for name in points}
@@ -174,7 +185,7 @@ def cut(rows, corners, mim_per_corner, gain_db):
         raise FirstCutError(f"the trim's least nfet of {trim_nfet[0]} um is below the kit's {sizes.MIN_FINGER_WIDTH} um")
     gm1 = sizes.rail().gm_target * fingers / unit["nfet"].fingers
     return Cut(unit["nfet"].fingers, fingers, mim_typical, side, table, self_fingers, cross_fingers, k_fixed, step, k_top,
-               windows, margin, trim_nfet, trim_pfet, gm1)
+               windows, margin, trim_nfet, trim_pfet, gm1, aim, ceiling(points["slow_cold"]))
 
 
 def sizes_text(result, note):
@@ -197,6 +208,8 @@ def sizes_text(result, note):
         "# figures the first cut expects, for the record",
         "[integrator.expected]",
         f"gm1_regulated_us = {result.gm1_regulated * 1e6:.0f}",
+        f"slow_cold_aim_mhz = {result.cold_aim / 1e6:.0f}",
+        f"slow_cold_ceiling_mhz = {result.cold_ceiling / 1e6:.0f}",
         f"mim_typical_ff = {result.mim_typical * 1e15:.1f}",
         f"k_top = {result.k_top:.4f}",
         f"mismatch_margin_k = {result.margin:.4f}",
@@ -214,7 +227,9 @@ def summary(result):
     text += (f"\n\nX1 {result.x1_fingers} fingers ({result.x1_fingers / result.unit_fingers:g} gm_cell), regulated gm1 "
              f"{result.gm1_regulated * 1e6:.0f} uS; MIM {result.mim_typical * 1e15:.1f} fF typical, {result.mim_side:.2f} um square\n"
              f"network: self {result.self_fingers} fingers, cross {result.cross_fingers} fingers (k = {result.k_fixed:.3f}), "
-             f"trim step {result.k_step:.4f} in k, {TRIM_BITS} bits to k = {result.k_top:.3f}\n")
+             f"trim step {result.k_step:.4f} in k, {TRIM_BITS} bits to k = {result.k_top:.3f}\n"
+             f"slow_cold aimed at {result.cold_aim / 1e6:.0f} MHz (budget {UGF_COLD / 1e6:.0f} MHz; "
+             f"no X1 takes it past {result.cold_ceiling / 1e6:.0f} MHz)\n")
     rows = [[name, f"{window.low:.4f}", f"{window.high:.4f}"] for name, window in result.windows.items()]
     return text + "\n" + table(["corner", "k at least", "k below"], rows)
 

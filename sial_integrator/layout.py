@@ -227,7 +227,9 @@ def build(cell, folder, kit="sky130A"):
     folder = Path(folder)
     script = write(cell, folder / f"{cell}.tcl", kit)
     gds = folder / f"{cell}.gds"
-    gds.unlink(missing_ok=True)
+    # Magic would load a cell left from an earlier build and draw over it
+    for stale in [gds, folder / f"{cell}.mag", *folder.glob(f"{cell}_[np]fet.mag")]:
+        stale.unlink(missing_ok=True)
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name]
     try:
         result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)

@@ -86,18 +86,18 @@ def test_small_signal_against_the_sweep(tmp_path):
 
 
 # square law at the typical corner, rail 1.74 V, from the fit of the extracted sweep over 1.64 to 1.84 V:
-#   beta_n = 19.92 mA/V2, V_TN = 0.6460 V, beta_p = 11.03 mA/V2, |V_TP| = 0.6694 V
-#   gm = sqrt(19.92e-3 * 11.03e-3) * (1.74 - 0.6460 - 0.6694) = 14.823e-3 * 0.4246 = 6.294 mS
-# the simulated gm there is about 6.01 mS
+#   beta_n = 20.01 mA/V2, V_TN = 0.6229 V, beta_p = 11.62 mA/V2, |V_TP| = 0.6780 V
+#   gm = sqrt(20.01e-3 * 11.62e-3) * (1.74 - 0.6229 - 0.6780) = 15.249e-3 * 0.4391 = 6.696 mS
+# the devices' gm there is about 6.36 mS
 
 def test_square_law_against_simulation(tmp_path):
-    hand = math.sqrt(19.92e-3 * 11.03e-3) * (1.74 - 0.6460 - 0.6694)
-    assert equations.inverter(19.92e-3, 11.03e-3, 0.6460, 0.6694, 1.74).gm == pytest.approx(hand, rel=1e-6)
+    hand = math.sqrt(20.01e-3 * 11.62e-3) * (1.74 - 0.6229 - 0.6780)
+    assert equations.inverter(20.01e-3, 11.62e-3, 0.6229, 0.6780, 1.74).gm == pytest.approx(hand, rel=1e-6)
     rail, columns = sweep(ch.netlist("gm_cell", "extracted", ROOT), decks.corner("typical"), tmp_path)
     simulated = ch.at(rail, columns, 1.74).gm
     assert abs(hand / simulated - 1) < 0.15
     fitted = ch.fit(rail, columns, 1.74)
-    assert (fitted.beta_n, fitted.vtn, fitted.beta_p, fitted.vtp) == pytest.approx((19.92e-3, 0.6460, 11.03e-3, 0.6694), rel=0.01)
+    assert (fitted.beta_n, fitted.vtn, fitted.beta_p, fitted.vtp) == pytest.approx((20.01e-3, 0.6229, 11.62e-3, 0.6780), rel=0.01)
 
 
 # analysis on made-up sweeps
