@@ -138,8 +138,8 @@ def ceiling(point):
 
 
 def size_x1(points, mim_per_corner, aims, cold="slow_cold", most=64):
-    """The fewest X1 fingers for which a MIM of at least the least side puts the cold corner on the first aim
-    that any X1 up to most fingers reaches.
+    """The fewest X1 fingers, with a network of whole fingers, for which a MIM of at least the least side puts
+    the cold corner on the first aim that any X1 up to most fingers reaches.
 
     Returns the fingers, the MIM's side and the aim met.
     """
@@ -147,6 +147,8 @@ def size_x1(points, mim_per_corner, aims, cold="slow_cold", most=64):
     point = points[cold]
     for aim in aims:
         for fingers in range(unit, most + 1):
+            if not (fingers * NETWORK_RATIO).is_integer():
+                continue
             scale = fingers / unit
             mim = point.gm * scale / (2 * math.pi * aim) - NODE_CGG * scale * point.cgg - NODE_WIRING - LOAD
             if mim > 0 and (side := mim_per_corner[cold].side(mim)) >= MIM_SIDE_MIN:
