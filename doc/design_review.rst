@@ -16,7 +16,7 @@ The plan of the correlator was read for faults in ordinary operation, in limits 
      - slow_cold with high MIM: the transconductors sit on the pinned rail, so gm1 of a 10/20 um inverter is 304 uS, while the integrator node was sized for 700 MHz at 880 uS. The UGF falls to about 230 MHz, below the 300 MHz limit.
      - blocks integrator_unity_gain
      - X1 and the network are sized for the pinned corner (about 16/32 um) and the MIM is reduced, so that the regulated corners stay near 700 MHz and slow_cold reaches about 350 MHz.
-     - gm_cell is drawn at 16/32 um; integrator_unity_gain at slow_cold (pending row ``correlator:spec:integrator_unity_gain``); gm_cell characterisation at both sizes (characterisation issue)
+     - gm_cell is drawn at 16/32 um and characterised beside the 10/20 um cell (``gm_cell_characterisation.rst``); the first cut puts slow_cold at 350 MHz (``first_cut.rst``); integrator_unity_gain at slow_cold (pending row ``correlator:spec:integrator_unity_gain``)
    * - DR2
      - slow_cold: a DC-gain servo that holds a replica at an absolute conductance (22 uS) gives about 23 dB when gm1 is only 304 uS.
      - blocks integrator_dc_gain
@@ -62,3 +62,18 @@ The plan of the correlator was read for faults in ordinary operation, in limits 
      - minor (stretch)
      - None yet. Offset cancellation during reset is a later improvement.
      - output_offset stretch row, printed (pending row ``unbuilt:stretch:output_offset``)
+   * - DR11
+     - calibration of the trim: after reset the output drift has the sign of the offset current whether the core is stable or latched, so a search on that sign never sees the latch, runs to the top code and steps back into a latched core. Comparing the signs of two runs from +V0 and -V0 fails too, since the offset shifts that test's threshold away from G = 0.
+     - blocks integrator_stability and integrator_dc_gain after calibration
+     - The latch is called when the difference of two held results started at +V0 and -V0 exceeds the difference of the starts (``integrator.rst``).
+     - ``studies/two_start.txt``; the calibration and its benches (pending row ``unbuilt:calibration:trim``)
+   * - DR12
+     - typical corner with mismatch: with no offset cancellation an X1 pair of extracted gm_cells has 2.6 mV sigma of input offset, about 210 mV at 3 sigma at the output against 20 mV.
+     - stretch row missed by ten times
+     - Offset cancellation in reset or a differential offset trim, to be chosen with the integrator (``integrator.rst``).
+     - ``studies/pair_offset.txt``; output_offset stretch row (pending row ``unbuilt:stretch:output_offset``)
+   * - DR13
+     - fast corners with a small load: the node budget counts the full 50 fF load, so a bench run at 50 fF would miss a UGF above 1.2 GHz with no load. For this design the devices alone exceed the 106 fF that this needs, and the first cut expects at most 770 MHz without load.
+     - risks integrator_unity_gain passing for the wrong load
+     - integrator_ac runs with no load and with 50 fF and reports the worse; the first cut sizes the MIM for both.
+     - ``first_cut.rst``; integrator_unity_gain (pending row ``correlator:spec:integrator_unity_gain``)

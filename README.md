@@ -33,7 +33,7 @@ The command line tool is `sial-integrator` in the venv:
     .venv/bin/sial-integrator characterise gm_cell
     .venv/bin/sial-integrator first-cut
 
-`equations` prints the design equations as tables (`make equations`); `doc/equations.rst` discusses them. `characterise` sweeps the rail of gm_cell and gm_cell_10_20, schematic and extracted, at every corner and crossing with the batch runner, and writes `doc/gm_cell_characterisation.*` (`make characterise`, under a minute on 8 cores). `first-cut` sizes the integrator from that table and writes `sial_integrator/sizes.toml` (`make first-cut`). Neither runs in `make` or CI; their outputs are committed with the run that made them. `doc/gm_cell.rst` and `doc/first_cut.rst` discuss the results.
+`equations` prints the design equations as tables (`make equations`); `doc/equations.rst` discusses them. `characterise` sweeps the rail of gm_cell and gm_cell_10_20, schematic and extracted, at every corner and crossing with the batch runner, and writes `doc/gm_cell_characterisation.*` (`make characterise`, under a minute on 8 cores). `first-cut` sizes the integrator from that table and writes `sial_integrator/sizes.toml` (`make first-cut`). Neither runs in `make` or CI; their outputs are committed with the run that made them. `doc/gm_cell.rst` and `doc/first_cut.rst` discuss the results, and `doc/integrator.rst` holds the rules for the integrator, which is not built yet. `studies/` holds short runs that back decisions and gate nothing.
 
 The decks are Jinja2 templates in `sial_integrator/templates/`, rendered for a corner of `signoff/correlator.limits.toml`, and the runner runs them in a process pool, one ngspice thread and one folder a run. The reference documents are copied into `sial_integrator/references/` and the inverter rail sweep into `tests/fixtures/` by `make references`.
 
