@@ -1,7 +1,7 @@
 First cut of the integrator
 ===========================
 
-``sial-integrator first-cut`` sizes the integrator core from the equation layer and the characterised gm_cell (``make first-cut``). It reads the extracted gm_cell rows of ``gm_cell_characterisation.csv``, simulates a 10 um and a 5 um MIM at each corner of the specification to get the capacitor's area and edge terms, and writes ``sial_integrator/sizes.toml``, which names its inputs and its run. The figures below are from that file, made on the characterisation of commit 722cf26.
+``sial-integrator first-cut`` sizes the integrator core from the equation layer and the characterised gm_cell (``make first-cut``). It reads the extracted gm_cell rows of ``gm_cell_characterisation.csv``, simulates a 10 um and a 5 um MIM at each corner of the specification to get the capacitor's area and edge terms, and writes ``sial_integrator/sizes.toml``, which names its inputs and its run. The figures below are from that file, made at commit 24a508c on the characterisation of commit 722cf26.
 
 Method
 ------
