@@ -45,12 +45,12 @@ Sign-off is the machine's `signoff` command, configured in `signoff/correlator.t
 
 | cell | contents | state |
 |---|---|---|
-| gm_cell | inverter transconductor, one nfet_01v8 (16 um) and one pfet_01v8 (32 um) at L = 0.15 um, eight fingers each, pfet body on the cell's rail vgm | drawn; DRC, LVS and extraction pass |
+| gm_cell | inverter transconductor, one nfet_01v8 (16 um) and one pfet_01v8 (32 um) at L = 0.15 um, two fingers each, pfet body on the cell's rail vgm | drawn; DRC, LVS and extraction pass |
 | gm_cell_10_20 | the same at 10/20 um, five fingers each, for comparison with the inverter rail sweep of the plan | drawn; DRC, LVS and extraction pass |
 | bias, integrator, multiplier, correlator | first-cut integrator sizes in `doc/first_cut.rst` | not built yet |
 
 The gm_cell ports are `in`, `out`, `vgm` (the transconductor rail, also the pfet body) and `vss`. The drawn cells and their device sizes are in `sial_integrator/cells.toml`.
 
-`benches/gm_cell_op.sp` biases gm_cell on its own output at the pinned rail (vdd less 60 mV) and prints the trip voltage, the rail current and the small-signal conductance at each corner. No specification row uses it, so `signoff run` skips it; run it with `signoff sim signoff/correlator.toml gm_cell_op`.
+`benches/gm_cell_op.sp` biases gm_cell on its own output at the pinned rail (vdd less 60 mV) and prints the trip voltage, the rail current and the small-signal conductance at each corner, and `benches/mismatch_keep.sp` prints one device's mismatch across a trim search. No specification row uses them, so `signoff run` skips them; run them with `signoff sim signoff/correlator.toml NAME`.
 
 The kit has no inductor model, so the design uses no spiral inductor and no shunt peaking.
