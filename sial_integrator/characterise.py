@@ -237,10 +237,7 @@ def make_row(net, corner, found, values):
     pinned_point = points["pinned"]
     target = points.get("target", pinned_point)
     square = found.square
-    try:
-        fitted_gm = square.predict(target.rail).gm
-    except equations.EquationError:
-        fitted_gm = math.nan
+    fitted_gm = square.predict(target.rail).gm
     return Row(net.cell, net.view, corner.name, corner.process, corner.vdd, corner.temp, *_widths(net),
                found.reached is not None, *_figures(target), *_figures(pinned_point),
                square.beta_n, square.vtn, square.beta_p, square.vtp, fitted_gm * 1e6)
@@ -327,17 +324,6 @@ def read_csv(text):
     if not rows:
         raise CharacteriseError("the characterisation table has no rows")
     return rows
-
-
-def worst(rows, key, least=True):
-    """The row with the least (or greatest) value of key; the first such row on a tie."""
-    if not rows:
-        raise CharacteriseError(f"no rows to pick the {'least' if least else 'greatest'} {key} from")
-    values = [getattr(row, key) for row in rows]
-    if any(not math.isfinite(value) for value in values):
-        raise CharacteriseError(f"a row has no finite {key}")
-    pick = min(values) if least else max(values)
-    return rows[values.index(pick)]
 
 
 # report

@@ -1,8 +1,6 @@
-import dataclasses
 import math
 from pathlib import Path
 
-import numpy
 import pytest
 
 from sial_integrator import characterise as ch
@@ -149,29 +147,6 @@ def test_rail_outside_the_sweep_fails(tmp_path):
         ch.at(rail, columns, 1.21)
 
 
-def row(**changes):
-    base = ch.read_csv((ROOT / "doc" / "gm_cell_characterisation.csv").read_text())[0]
-    return dataclasses.replace(base, **changes)
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_worst_picks_the_least_in_either_order(order):
-    rows = [row(corner="a", pinned_gm_us=300.0), row(corner="b", pinned_gm_us=500.0)]
-    rows = [rows[n] for n in order]
-    assert ch.worst(rows, "pinned_gm_us").corner == "a"
-    assert ch.worst(rows, "pinned_gm_us", least=False).corner == "b"
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(ch.CharacteriseError, match="no rows"):
-        ch.worst([], "pinned_gm_us")
-
-
-def test_worst_with_a_nan_fails():
-    with pytest.raises(ch.CharacteriseError, match="no finite"):
-        ch.worst([row(pinned_gm_us=math.nan), row()], "pinned_gm_us")
-
-
 def test_table_round_trip():
     rows = ch.read_csv((ROOT / "doc" / "gm_cell_characterisation.csv").read_text())
     assert ch.read_csv(ch.to_csv(rows, ["note"])) == rows
@@ -193,6 +168,23 @@ def test_netlist_devices():
     fets = sizes.gm_cell()
     for view in ("schematic", "extracted"):
         assert len(ch.netlist("gm_cell", view, ROOT).devices) == fets["nfet"].fingers + fets["pfet"].fingers
+
+
+def rails_with(gm):
+    square = ch.Fit(20e-3, 0.6, 12e-3, 0.65)
+    return ch.Rails(1.74, None, {"pinned": gm}, square)
+
+
+@pytest.mark.parametrize("share, fails", [(0.951, False), (0.949, True)])
+def test_terminal_gm_just_past_the_agreement(share, fails):
+    net = ch.netlist("gm_cell", "schematic", ROOT)
+    values = {"pinned_trip": 0.8, "pinned_current": 3e-4, "pinned_gm": 6e-3 * share, "pinned_cin": 5e-14,
+              "pinned_gds": 5e-4, "pinned_cout": 1e-14}
+    if fails:
+        with pytest.raises(ch.CharacteriseError, match="differ by more than 5%"):
+            ch.make_row(net, decks.corner("typical"), rails_with(6e-3), values)
+    else:
+        assert ch.make_row(net, decks.corner("typical"), rails_with(6e-3), values).pinned_gm_us == pytest.approx(6000 * share)
 
 
 def test_small_signal_run_without_a_figure_fails():
