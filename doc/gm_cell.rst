@@ -72,6 +72,7 @@ Each is a test in ``tests/test_characterise.py`` that runs its own simulations:
 * The study's 10/20 um inverter, written as single devices, reproduces the rail sweep's printed gm, current, gm/gds, trip voltage and fT (with the model's cgg, as the sweep computes it) at tt and at ss -40 C, read at the sweep's own rail, to the printed precision.
 * The drawn 10/20 um schematic gives 0.88 (tt) and 0.86 (ss -40 C) of the sweep's gm at the sweep's rail, for its narrow fingers. The test holds the ratio between 0.8 and 0.95.
 * The small-signal deck and the DC sweep of the same schematic agree in gm within 1 percent and in gm/gds within 2 percent at tt and 1.4 V, and the gate capacitance at the terminals is 1.1 to 1.6 times the model's cgg.
+* Driving the output of the extracted cell with an AC current instead of a voltage gives the same Cout and gds within 1 percent at tt and 1.4 V.
 * The extracted and the schematic gm_cell agree in gm and current within 1 percent at tt and 1.4 V. The extracted Cgg is 1.05 to 1.5 times the schematic's and the extracted Cout 1.5 to 4 times.
 * The square law with beta_n = 20.01 mA/V2, V_TN = 0.623 V, beta_p = 11.62 mA/V2 and |V_TP| = 0.678 V, fitted to the extracted sweep over 1.64 V to 1.84 V at tt, gives 6.70 mS at a rail of 1.74 V, against 6.36 mS from the devices. Fitted over ±100 mV about the regulated rail, the square law overestimates the terminal gm by 9 to 18 percent at the regulated corners (``fit_gm_us`` in the table).
 

@@ -204,3 +204,34 @@ def test_missing_extraction_fails(tmp_path):
         ch.netlist("gm_cell", "extracted", tmp_path)
 
 
+
+
+# second way to the output figures: drive the output with an AC current instead of a voltage,
+# so that Y = i / v(out) = gds + j w Cout
+
+CURRENT_DRIVE = """
+.include {netlist}
+vrail vgm 0 1.4
+xdut in out vgm 0 gm_cell
+lfb out fb 1
+vin in fb dc 0 ac 0
+cfb fb 0 1
+iout 0 out dc 0 ac 1
+.control
+ac lin 1 10meg 10meg
+let gds_drive = real(1 / v(out))
+let cout_drive = imag(1 / v(out)) / (2 * pi * 10e6)
+print gds_drive cout_drive
+.endc
+.end
+"""
+
+
+def test_output_admittance_by_current_drive(tmp_path):
+    net = ch.netlist("gm_cell", "extracted", ROOT)
+    corner = decks.corner("typical")
+    deck = "* current drive\n" + "\n".join(decks.models(corner)) + CURRENT_DRIVE.format(netlist=net.path)
+    result, = runner.require(runner.run([runner.Run("drive", deck, ("gds_drive", "cout_drive"))], tmp_path / "drive", workers=1))
+    voltage = small_signal(net, corner, 1.4, tmp_path / "voltage")
+    assert result.values["cout_drive"] == pytest.approx(voltage.cout, rel=0.01)
+    assert result.values["gds_drive"] == pytest.approx(voltage.gm / voltage.gm_gds, rel=0.01)
