@@ -84,8 +84,14 @@ def test_magic_builds_gds(tmp_path):
     assert gds.stat().st_size > 1000
 
 
+def drawn(path):
+    return [line for line in path.read_text().splitlines() if not line.startswith("timestamp")]
+
+
 def test_rebuild_ignores_an_earlier_build(tmp_path):
-    first = layout.build("gm_cell", tmp_path).read_bytes()
-    (tmp_path / "gm_cell_nfet.mag").write_text((tmp_path / "gm_cell_nfet.mag").read_text().replace("<< end >>", "<< metal1 >>\nrect 0 0 100 100\n<< end >>"))
-    assert layout.build("gm_cell", tmp_path).read_bytes().count(b"\x00") == first.count(b"\x00")
-    assert "rect 0 0 100 100" not in (tmp_path / "gm_cell_nfet.mag").read_text()
+    layout.build("gm_cell", tmp_path)
+    cell = tmp_path / "gm_cell_nfet.mag"
+    first = drawn(cell)
+    cell.write_text(cell.read_text().replace("<< end >>", "<< metal1 >>\nrect 0 0 100 100\n<< end >>"))
+    layout.build("gm_cell", tmp_path)
+    assert drawn(cell) == first
