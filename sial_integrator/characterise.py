@@ -396,17 +396,6 @@ def family(cell):
     return found
 
 
-def revision(root="."):
-    import subprocess
-
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
-
-
 def write_report(rows, folders, doc, stem, note):
     doc = Path(doc)
     doc.mkdir(parents=True, exist_ok=True)

@@ -11,6 +11,7 @@ from . import kit as kits
 LIMITS = Path("signoff/correlator.limits.toml")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "low", "high")
+QUOTES = "\"'"
 
 
 class DeckError(ValueError):
@@ -109,9 +110,9 @@ def _section(library, name):
     for line in match[1].splitlines():
         words = line.split()
         if line.startswith(".include "):
-            yield f".include {library.parent / words[1].strip(chr(34) + chr(39))}"
+            yield f".include {library.parent / words[1].strip(QUOTES)}"
         elif line.startswith(".lib "):
-            yield from _section(library.parent / words[1].strip(chr(34) + chr(39)), words[2])
+            yield from _section(library.parent / words[1].strip(QUOTES), words[2])
         elif line.startswith(".param"):
             yield line
 

@@ -6,7 +6,6 @@ from . import kit as kits
 from . import sizes
 
 GRID = 0.005
-KITS = ("sky130A",)
 
 # geometry of the kit's Magic mosfet generator, from the device centre, for L under 0.26 um,
 # where it alternates the gate contacts between the top and bottom of the fingers
@@ -135,8 +134,8 @@ def check_device(device):
 
 
 def inverter(name, table=None, kit="sky130A"):
-    if kit not in KITS:
-        raise LayoutError(f"unknown kit {kit!r}: the layout writer draws on {', '.join(KITS)}")
+    if kit not in kits.KITS:
+        raise LayoutError(f"unknown kit {kit!r}: the layout writer draws on {', '.join(kits.KITS)}")
     fets = sizes.inverter(name, table)
     for device in fets.values():
         check_device(device)
