@@ -3,7 +3,7 @@ VENV := .venv
 TOOL := $(VENV)/bin/sial-integrator
 TESTED := $(VENV)/.test
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
-CELLS := gm_cell gm_cell_10_20
+CELLS := gm_cell gm_cell_10_20 bias
 SOURCES := $(wildcard sial_integrator/*.py sial_integrator/*.toml)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/cells/%.spice)

@@ -93,3 +93,68 @@ def rail(table=None):
     if not isinstance(entry, dict) or set(entry) != {"gm_target", "headroom"}:
         raise SizeError("the sizes table needs [rail] with gm_target and headroom")
     return Rail(_positive("rail.gm_target", entry["gm_target"]), _positive("rail.headroom", entry["headroom"]))
+
+
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+BIAS_DEVICES = {"source": "pfet", "load": "pfet", "pair": "nfet", "mirror": "nfet", "tail": "nfet",
+                "amplifier_mirror": "nfet", "compensation": "nfet", "startup_pull": "nfet",
+                "startup_switch": "pfet", "decoupling": "nfet"}
+BIAS_COUNTS = {"wide_units": 2, "rail_units": 1}
+
+
+@dataclass(frozen=True)
+class Resistor:
+    width: float
+    length: float
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__res_high_po_{self.width:.2f}".replace(".", "p")
+
+
+@dataclass(frozen=True)
+class Bias:
+    wide_units: int
+    rail_units: int
+    resistor: Resistor
+    fets: dict
+
+
+def _count(where, value, least):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise SizeError(f"{where} = {value!r} is not a whole number")
+    if value < least:
+        raise SizeError(f"{where} = {value} must be at least {least}")
+    return value
+
+
+def bias(table=None):
+    table = load() if table is None else table
+    entry = table.get("bias")
+    if not isinstance(entry, dict):
+        raise SizeError("the sizes table has no [bias]")
+    if extra := set(entry) - set(BIAS_DEVICES) - set(BIAS_COUNTS) - {"resistor"}:
+        raise SizeError(f"bias has unknown keys {', '.join(sorted(extra))}")
+    counts = {}
+    for key, least in BIAS_COUNTS.items():
+        if key not in entry:
+            raise SizeError(f"bias lacks {key}")
+        counts[key] = _count(f"bias.{key}", entry[key], least)
+    resistor = entry.get("resistor")
+    if not isinstance(resistor, dict) or set(resistor) != {"width", "length"}:
+        raise SizeError("the sizes table needs [bias.resistor] with width and length")
+    width = _positive("bias.resistor.width", resistor["width"])
+    length = _positive("bias.resistor.length", resistor["length"])
+    if not any(abs(width - allowed) < 1e-9 for allowed in RESISTOR_WIDTHS):
+        raise SizeError(f"bias.resistor.width = {width} um is not one of the kit's {', '.join(map(str, RESISTOR_WIDTHS))}")
+    if length < 0.5 - 1e-9:
+        raise SizeError(f"bias.resistor.length = {length} um is below the kit's 0.5 um")
+    fets = {}
+    for name, device in BIAS_DEVICES.items():
+        if not isinstance(entry.get(name), dict):
+            raise SizeError(f"the sizes table has no [bias.{name}]")
+        fets[name] = fet(f"bias.{name}", device, entry[name])
+    for name in ("tail", "amplifier_mirror"):
+        if (fets[name].finger_width, fets[name].length) != (fets["mirror"].finger_width, fets["mirror"].length):
+            raise SizeError(f"bias.{name} must have the finger of bias.mirror, so that their currents scale by finger count")
+    return Bias(counts["wide_units"], counts["rail_units"], Resistor(float(width), float(length)), fets)
