@@ -77,3 +77,45 @@ The plan of the correlator was read for faults in ordinary operation, in limits 
      - risks integrator_unity_gain passing for the wrong load
      - integrator_ac runs with no load and with 50 fF and reports the worse; the first cut sizes the MIM for both.
      - ``first_cut.rst``; integrator_unity_gain (pending row ``correlator:spec:integrator_unity_gain``)
+
+Review of the revised integrator plan
+-------------------------------------
+
+The integrator plan was revised after the first cut and the review above (two forms of the hold switch, the latch called from the spread of two runs, a differential offset trim, a bias that holds gm rather than current, and a DC-gain figure that is read with the sign of the output conductance) and read once more for faults. Each finding is covered by an issue that is still open, named by its title, except the bias, which is built (``bias.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR14
+     - typical corner, a stable core at its calibrated code: X1 is an inverter, so the differential gain at 10 kHz is -gm1 / G, with a negative real part. A figure that printed -100 dB for a negative real part would fail every stable core and pass a core latched by one trim step.
+     - blocks integrator_dc_gain
+     - integrator_ac prints the gain magnitude where gout_us at the same operating point is above zero, and -100 dB where it is not, with the reason in a comment.
+     - the issue "Integrator core with calibrated gain trim, offset trim and the planted fault": integrator_dc_gain and integrator_stability at every corner, and the two planted-fault copies (pending rows ``correlator:spec:integrator_dc_gain``, ``unbuilt:fault:double_negative_resistance``)
+   * - DR15
+     - hold with an offset code other than zero: one trim step (about 2 uA) flowing onto the held node moves the held value by 68 mV over 20 ns on 604 fF in the rail-switched form, or by 0.56 V on 73 fF in the series form, against 4 mV. A corner bench without mismatch can end at code zero and never show it.
+     - blocks hold_droop
+     - The trim current enters on the transconductor side of the series switch, or is steered into the dummy bank with the core current, and integrator_hold runs once with the offset code at mid-scale.
+     - the issue "Hold switch, clock generator and the hold bench": integrator_hold with the offset code at mid-scale (pending row ``correlator:spec:hold_droop``)
+   * - DR16
+     - CI: a search that raises the trim code one step at a time takes 16 to 32 transients, about 1,750 across the calibrated benches, the samples and the fault copies, which would need under 2.7 core-seconds a transient to fit 40 minutes on 2 cores.
+     - blocks CI
+     - Bisection (ten short transients a search), one search a bench deck, and a measured transient time of the extracted integrator.
+     - the issue "Integrator core with calibrated gain trim, offset trim and the planted fault": the time of one calibration transient and of one integrator_ac run, and ``.ci/run`` on 2 cores; each later issue reports its CI time
+   * - DR17
+     - rail-switched hold, typical corner: the inverters that are switched off keep drawing current from their floating virtual rails (0.4 pF to 1 pF) and integrate on for about 0.25 ns to 0.5 ns, 4.9 mV to 8.4 mV on 200 mV against 4 mV in all.
+     - risks hold_droop
+     - The virtual rails are pulled to vtrip while the core is off, and the droop from 1 ns to 20 ns after the hold edge is printed apart.
+     - the issue "Hold switch, clock generator and the hold bench": the hold study at slow_cold and fast_hot, and hold_droop (pending row ``correlator:spec:hold_droop``)
+   * - DR18
+     - typical corner with mismatch: the untrimmed offset pushes both spread runs by about 58 mV a node at 1 sigma (136 mV in the worst sample), out of small signal, so the latch is called up to one step late and the chosen code sits 0 to 1 step from the latch instead of 1 to 2.
+     - risks integrator_stability_mismatch
+     - The offset trim is set at code 0 first, then the gain code is searched, then the offset trim is set again at that code.
+     - the issue "Integrator core with calibrated gain trim, offset trim and the planted fault": the 30-sample run with both codes printed and the margin to the latch of the worst sample (pending rows ``correlator:spec:integrator_stability_mismatch``, ``unbuilt:calibration:trim``)
+
+Minor findings of the same review: an offset step of a tenth of 3 sigma left 18 mV to 28 mV of residue at 3 sigma, so the step is a twentieth (six magnitude bits), and two gain steps of gm1 / 55 give 28.8 dB rather than 29 dB, so the gain step is gm1 / 60. Both are sizes of the integrator issue.

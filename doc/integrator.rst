@@ -28,4 +28,4 @@ integrator_ac runs with no load and with 50 fF on out_p and out_n and reports th
 Bias
 ----
 
-The first cut assumes that the bias holds the gm of every unit at 880 uS. The current that gives that gm runs from 21 uA (fast_cold) to 34 uA (fast_hot) in the characterisation, so a bias that held a current instead would move gm and the UGF across the corners.
+The first cut assumes that the bias holds the gm of every unit at 880 uS. The current that gives that gm runs from 21 uA (fast_cold) to 34 uA (fast_hot) in the characterisation, so the bias (``bias.rst``) holds gm instead: its constant-gm reference of gm_cell replicas keeps the unit at 776 uS to 1033 uS at the regulated corners. Its rail source is sized for the twelve units of the first cut and the vtrip replica, so the trim pairs that the code switches on draw more than the source gives and lower the rail, unless source units are switched with them.

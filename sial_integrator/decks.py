@@ -160,3 +160,19 @@ def render(template, corner, seed=1, kit="sky130A", mismatch=False, **context):
         raise DeckError(f"no deck template {template}") from None
     except jinja2.UndefinedError as error:
         raise DeckError(f"template {template}: {error}") from None
+
+
+def bench(path, corner, netlists, seed=1, kit="sky130A", mismatch=False, **params):
+    """A bench deck of benches/ at a corner, as the sign-off tool runs it: models, the cells' netlists, then the bench."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise DeckError(f"no bench deck at {path}") from None
+    if not lines or not lines[0].startswith("*"):
+        raise DeckError(f"{path} does not start with a title line")
+    ends = [n for n, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise DeckError(f"{path} has no .end")
+    body = "\n".join(lines[1:ends[-1]])
+    return render("bench.j2", corner, seed, kit, mismatch, title=lines[0][1:].strip(), netlists=[Path(n).resolve() for n in netlists],
+                  params=params, bench=body)

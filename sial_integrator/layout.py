@@ -1,11 +1,13 @@
+import shutil
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit as kits
-from . import sizes
-
-GRID = 0.005
+from . import schematic, sizes
+from .channels import Row, route
+from .drawing import GRID, Cell, Exit, Instance, LayoutError, Port, Shape, Tcl, snap
+from .generators import EXIT_OVER_RING, VERTICAL, Mosfet, Resistor, via
 
 # geometry of the kit's Magic mosfet generator, from the device centre, for L under 0.26 um,
 # where it alternates the gate contacts between the top and bottom of the fingers
@@ -26,54 +28,9 @@ RAIL = 0.65
 GATE_BAR = 0.3
 GATE_BAR_SPACE = 0.33
 OUT_BAR = 0.5
-
-
-class LayoutError(ValueError):
-    pass
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-@dataclass
-class Tcl:
-    lines: list = field(default_factory=list)
-
-    def box(self, x1, y1, x2, y2):
-        x1, x2 = sorted((snap(x1), snap(x2)))
-        y1, y2 = sorted((snap(y1), snap(y2)))
-        if x1 == x2 or y1 == y2:
-            raise LayoutError(f"empty box {x1} {y1} {x2} {y2}")
-        self.lines.append(f"box {x1:g}um {y1:g}um {x2:g}um {y2:g}um")
-
-    def paint(self, layer, x1, y1, x2, y2):
-        self.box(x1, y1, x2, y2)
-        self.lines.append(f"paint {layer}")
-
-    def device(self, parent, name, device, x, y, **options):
-        """The generator draws about the origin of the edit cell, so each device gets a cell of its own."""
-        parameters = {"w": device.finger_width, "l": device.length, "nf": device.fingers, **options}
-        kind = device.model
-        self.lines.append(f"load {name} -silent")
-        self.lines.append("box values 0 0 0 0")
-        self.lines.append(f"set parameters [sky130::{kind}_defaults]")
-        self.lines += [f"dict set parameters {key} {value:g}" for key, value in parameters.items()]
-        self.lines.append(f"sky130::{kind}_draw $parameters")
-        self.lines.append(f"save {name}")
-        self.lines.append(f"load {parent}")
-        self.lines.append("box values 0 0 0 0")
-        self.lines.append(f"getcell {name} child 0 0 parent {snap(x):g}um {snap(y):g}um")
-
-    def port(self, name, layer, index, use, x1, y1, x2, y2):
-        self.box(x1, y1, x2, y2)
-        self.lines.append(f"label {name} FreeSans 0.2um 0 0 0 c {layer}")
-        self.lines.append(f"port make {index}")
-        self.lines.append(f"port use {use}")
-        self.lines.append("port class bidirectional" if use != "signal" else "port class inout")
-
-    def text(self):
-        return "\n".join(self.lines) + "\n"
+RAIL_VIA_END = 0.05
+EXIT_OVERLAP = 0.3
+WELL_PAST_RING = 0.18
 
 
 @dataclass(frozen=True)
@@ -133,9 +90,13 @@ def check_device(device):
         raise LayoutError(f"{device.model} has {device.fingers} finger: the writer draws two or more")
 
 
-def inverter(name, table=None, kit="sky130A"):
+def check_kit(kit):
     if kit not in kits.KITS:
         raise LayoutError(f"unknown kit {kit!r}: the layout writer draws on {', '.join(kits.KITS)}")
+
+
+def inverter(name, table=None, kit="sky130A"):
+    check_kit(kit)
     fets = sizes.inverter(name, table)
     for device in fets.values():
         check_device(device)
@@ -145,7 +106,7 @@ def inverter(name, table=None, kit="sky130A"):
     pfet_y = well_bottom + fets["pfet"].finger_width / 2 + WELL_OVER_DIFF["pfet"]
     pfet = Fingers("pfet", fets["pfet"], 0.0, pfet_y)
 
-    tcl = Tcl([f"if {{[tech name] ne \"{kit}\"}} {{error \"Magic runs [tech name], not {kit}\"}}", "drc off", f"load {name} -silent"])
+    tcl = Tcl([f"load {name} -silent"])
     tcl.device(name, f"{name}_nfet", fets["nfet"], nfet.x, nfet.y, guard=1, viagb=100)
     tcl.device(name, f"{name}_pfet", fets["pfet"], pfet.x, pfet.y, guard=1, viagt=100)
 
@@ -186,17 +147,182 @@ def inverter(name, table=None, kit="sky130A"):
     tcl.paint("metal2", min(spans) - VIA1 / 2, out_low, max(spans) + VIA1 / 2, out_high)
 
     # ports
-    tcl.port("in", "metal1", 1, "signal", gate_x - GATE_BAR, gap_middle - 0.15, gate_x, gap_middle + 0.15)
-    tcl.port("out", "metal2", 2, "signal", -0.15, out_low, 0.15, out_high)
-    tcl.port("vgm", "metal1", 3, "power", -0.3, vgm_bottom, 0.3, vgm_bottom + RAIL)
-    tcl.port("vss", "metal1", 4, "ground", -0.3, vss_top - RAIL, 0.3, vss_top)
+    ports = {"in": Port("metal1", (gate_x - GATE_BAR, gap_middle - 0.15, gate_x, gap_middle + 0.15)),
+             "out": Port("metal2", (-0.15, out_low, 0.15, out_high)),
+             "vgm": Port("metal1", (-0.3, vgm_bottom, 0.3, vgm_bottom + RAIL)),
+             "vss": Port("metal1", (-0.3, vss_top - RAIL, 0.3, vss_top))}
+    uses = {"in": "signal", "out": "signal", "vgm": "power", "vss": "ground"}
+    for index, (port, placed) in enumerate(ports.items(), 1):
+        tcl.port(port, placed.layer, index, uses[port], *placed.rect)
+    tcl.lines += ["select top cell", f"save {name}"]
 
-    tcl.lines += ["select top cell", f"save {name}", f"gds write {name}"]
-    return tcl.text()
+    # exits for a parent
+    # vss leaves on its rail led out right, because the nfet columns fill the metal2 above the rail
+    top = max(rows)
+    gate = gate_x - GATE_BAR / 2
+    last_even = pfet.device.fingers - pfet.device.fingers % 2
+    vss_x = outer + EXIT_OVER_RING
+    rail_middle = vss_top - RAIL / 2
+    vss_shapes = (Shape("metal1", (nfet.ring_x - 0.1, vss_top - RAIL, vss_x, vss_top)),
+                  *via(vss_x, rail_middle, height=RAIL - 2 * RAIL_VIA_END))
+    gate_via = Shape("via1", (gate - VIA1 / 2, top - VIA1 - VIA1_END, gate + VIA1 / 2, top - VIA1_END))
+    exits = (Exit("in", gate, top - VIA1 - 2 * VIA1_END, (gate_via,)),
+             Exit("out", pfet.column(1), pfet.y + pfet.half_height - EXIT_OVERLAP),
+             Exit("vgm", pfet.column(last_even), vgm_bottom + RAIL - EXIT_OVERLAP),
+             Exit("vss", vss_x, vss_top - RAIL, vss_shapes))
+    box = (gate_x - GATE_BAR, min(vss_top - RAIL, nfet.well_bottom), vss_x + VERTICAL / 2,
+           max(vgm_bottom + RAIL, pfet.well_top))
+    children = [Instance(f"{name}_{kind}_0", Cell(f"{name}_{kind}", device_box(device)), device.x, device.y)
+                for kind, device in (("nfet", nfet), ("pfet", pfet))]
+    return Cell(name, tuple(snap(value) for value in box), ports, children, tcl.lines, exits)
+
+
+def device_box(device):
+    x = device.ring_x + WELL_PAST_RING
+    return (-x, device.well_bottom - device.y, x, device.well_top - device.y)
 
 
 def gm_cell(table=None, kit="sky130A"):
     return inverter("gm_cell", table, kit)
+
+
+@dataclass(frozen=True)
+class Group:
+    size: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    rail: bool = False
+
+
+# the fingers of the bias schematic, by group
+BIAS_GROUPS = {
+    "MPA": Group("source", "ra", "pg", "vdd", "vdd"),
+    "MPB": Group("source", "rb", "pg", "vdd", "vdd"),
+    "MPN": Group("source", "nd", "pg", "vdd", "vdd"),
+    "MPD": Group("source", "pg", "pg", "vdd", "vdd"),
+    "MPS": Group("source", "su", "pg", "vdd", "vdd"),
+    "MPR": Group("source", "vgm", "pg", "vdd", "vdd", rail=True),
+    "MIA": Group("pair", "xa", "ra", "tail", "vss"),
+    "MIB": Group("pair", "xb", "rb", "tail", "vss"),
+    "MLA": Group("load", "xa", "xa", "vdd", "vdd"),
+    "MLB": Group("load", "xb", "xb", "vdd", "vdd"),
+    "MOA": Group("load", "og", "xa", "vdd", "vdd"),
+    "MOB": Group("load", "nm", "xb", "vdd", "vdd"),
+    "MNM": Group("amplifier_mirror", "nm", "nm", "vss", "vss"),
+    "MNO": Group("amplifier_mirror", "og", "nm", "vss", "vss"),
+    "MNT": Group("tail", "tail", "nd", "vss", "vss"),
+    "MNX": Group("driver", "pg", "og", "vss", "vss"),
+    "MCC": Group("compensation", "vss", "og", "vss", "vss"),
+    "MND": Group("mirror", "nd", "nd", "vss", "vss"),
+    "MNF": Group("mirror", "ioffset", "nd", "vss", "vss"),
+    "MNU": Group("mirror", "imult", "nd", "vss", "vss"),
+    "MNW": Group("startup_pull", "su", "vdd", "vss", "vss"),
+    "MSU": Group("startup_switch", "og", "su", "vdd", "vdd"),
+    "MDC": Group("decoupling", "vss", "vgm", "vss", "vss"),
+}
+
+# layout only: groups drawn as several devices of at most this many fingers, one row each
+BIAS_SPLIT = {"MDC": 10, "MND": 8, "MNF": 8, "MNU": 8, "MNX": 8}
+BIAS_SUPPLIES = ("vdd", "vss", "vgm")
+
+
+def split(fingers, most):
+    if most is None or fingers <= most:
+        return [fingers]
+    return [most] * (fingers // most) + ([fingers % most] if fingers % most else [])
+
+
+def bias_devices(size):
+    """Every drawn device of the bias: instance name, group, fingers."""
+    found = []
+    for name, group in BIAS_GROUPS.items():
+        fingers = size.fets[group.size].fingers * (size.rail_units if group.rail else 1)
+        counts = split(fingers, BIAS_SPLIT.get(name))
+        found += [(name if len(counts) == 1 else f"{name}{n}", group, count) for n, count in enumerate(counts, 1)]
+    return found
+
+
+def bias(table=None, kit="sky130A"):
+    check_kit(kit)
+    size = sizes.bias(table)
+    unit = gm_cell(table, kit)
+
+    # children, one generator cell for each size and finger count
+    generated, items = {}, {}
+    for name, group, fingers in bias_devices(size):
+        cell = f"bias_{group.size}_{fingers}"
+        if cell not in generated:
+            generated[cell] = Mosfet(size.fets[group.size], fingers).cell(cell)
+        nets = {"d": group.drain, "g": group.gate, "s": group.source, "b": group.body}
+        items[name] = (name, generated[cell], nets)
+    replicas = {"XREFA": ("ta", "ra"), **{f"XREFC{n}": ("tc", "rc") for n in range(1, size.wide_units + 1)},
+                "XTRIP": ("vtrip", "vgm")}
+    for name, (node, rail) in replicas.items():
+        items[name] = (name, unit, {"in": node, "out": node, "vgm": rail, "vss": "vss"})
+    generated["bias_resistor"] = Resistor(size.resistor).cell("bias_resistor")
+    items["XR1"] = ("XR1", generated["bias_resistor"], {"top": "rb", "bottom": "rc", "body": "vss"})
+
+    # floorplan, from the bottom up
+    decoupling = [name for name, group, _ in bias_devices(size) if group.size == "decoupling"]
+    references = ["XREFA", *(name for name in replicas if name.startswith("XREFC")), "XTRIP", "XR1"]
+    rows = [Row([name]) for name in decoupling]
+    mirrors = [name for name, group, _ in bias_devices(size) if group.size in ("mirror", "driver")]
+    rows += [Row(mirrors[start:start + 3]) for start in range(0, len(mirrors), 3)]
+    rows[-1].items.append("MNW")
+    rows += [Row(["MNT", "MNM", "MNO", "MCC"]),
+             Row(["MLA", "MLB", "MOA", "MOB", "MSU"], after="XR1"), Row(["MIA", "MIB"], after="XR1"),
+             Row(references), Row(["MPA", "MPB", "MPN", "MPD", "MPS", "MPR"])]
+    placed = [name for row in rows for name in row.items]
+    if sorted(placed) != sorted(items):
+        raise LayoutError(f"the bias floorplan places {sorted(set(items) ^ set(placed))} wrongly")
+    plan = route([Row([items[name] for name in row.items], row.after) for row in rows], schematic.BIAS_PORTS,
+                 BIAS_SUPPLIES)
+
+    tcl = Tcl(list(unit.tcl))
+    for cell in generated.values():
+        tcl.lines += cell.tcl
+    tcl.lines.append("load bias -silent")
+    for instance in plan.instances:
+        tcl.place(instance.cell.name, instance.name, instance.x, instance.y)
+
+    # vias last, so that no metal is painted over a cut
+    for layer in ("nwell", "metal1", "metal2", "metal3", "via1", "via2"):
+        for shapes in plan.routes.values():
+            for shape in shapes:
+                if shape.layer == layer:
+                    tcl.paint(layer, *shape.rect)
+    uses = {"vdd": "power", "vss": "ground"}
+    for index, (name, port) in enumerate(plan.ports.items(), 1):
+        tcl.port(name, port.layer, index, uses.get(name, "signal"), *port.rect)
+    tcl.lines += ["select top cell", "save bias"]
+    return Cell("bias", plan.box, plan.ports, plan.instances, tcl.lines, routes=plan.routes)
+
+
+WRITERS = {"bias": bias}
+
+
+def cells(table=None):
+    return [*sizes.inverters(table), *WRITERS]
+
+
+def writer(cell):
+    if cell in WRITERS:
+        return WRITERS[cell]
+    if cell in sizes.inverters():
+        return lambda table=None, kit="sky130A": inverter(cell, table, kit)
+    raise LayoutError(f"no layout writer for {cell}: the writers draw {', '.join(cells())}")
+
+
+def draw(cell, table=None, kit="sky130A"):
+    return writer(cell)(table, kit)
+
+
+def script(cell, kit="sky130A"):
+    lines = [f"if {{[tech name] ne \"{kit}\"}} {{error \"Magic runs [tech name], not {kit}\"}}", "drc off",
+             *cell.tcl, f"gds write {cell.name}"]
+    return "\n".join(lines) + "\n"
 
 
 def guarded(body, cell):
@@ -206,36 +332,43 @@ def guarded(body, cell):
             "quit -noprompt\n")
 
 
-def cells():
-    return sizes.inverters()
+def save(drawn, path, kit="sky130A"):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(guarded(script(drawn, kit), drawn.name))
+    return path
 
 
 def write(cell, path, kit="sky130A"):
-    if cell not in cells():
-        raise LayoutError(f"no layout writer for {cell}: the sizes table draws {', '.join(cells())}")
-    text = guarded(inverter(cell, kit=kit), cell)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+    return save(draw(cell, kit=kit), path, kit)
 
 
 def build(cell, folder, kit="sky130A"):
     """Write the cell's Tcl into folder and run Magic there; returns the GDS."""
     rcfile = kits.magicrc(kit)
     folder = Path(folder)
-    script = write(cell, folder / f"{cell}.tcl", kit)
+    drawn = draw(cell, kit=kit)
+    script_path = save(drawn, folder / f"{cell}.tcl", kit)
     gds = folder / f"{cell}.gds"
+
+    # a cell that holds another writer's cell is drawn in a folder of its own, so that a build of that
+    # cell running beside it (make -j) does not share its .mag files
+    held = {instance.cell.name for instance in drawn.instances} & set(cells())
+    work = folder / cell if held else folder
+    work.mkdir(parents=True, exist_ok=True)
+
     # Magic would load a cell left from an earlier build and draw over it
-    for stale in [gds, folder / f"{cell}.mag", *folder.glob(f"{cell}_[np]fet.mag")]:
+    for stale in [gds, work / f"{cell}.gds", *(work / f"{child.name}.mag" for child in drawn.cells())]:
         stale.unlink(missing_ok=True)
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name]
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script_path.resolve())]
     try:
-        result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        result = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     except FileNotFoundError:
         raise LayoutError("magic is not on PATH") from None
     log = folder / f"{cell}.magic.log"
     log.write_text(result.stdout + result.stderr)
+    if work != folder and (work / f"{cell}.gds").is_file():
+        shutil.move(work / f"{cell}.gds", gds)
     if result.returncode != 0 or not gds.is_file():
         raise LayoutError(f"Magic did not write {gds} (exit {result.returncode}); see {log}")
     return gds

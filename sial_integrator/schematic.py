@@ -69,7 +69,7 @@ def bias(table=None):
         *group("MNM", "nm", "nm", "vss", "vss", fets["amplifier_mirror"]),
         *group("MNO", "og", "nm", "vss", "vss", fets["amplifier_mirror"]),
         *group("MNT", "tail", "nd", "vss", "vss", fets["tail"]),
-        *group("MNX", "pg", "og", "vss", "vss", mirror),
+        *group("MNX", "pg", "og", "vss", "vss", fets["driver"]),
         *group("MCC", "vss", "og", "vss", "vss", fets["compensation"]),
         "* current copy and the bias-current outputs",
         *group("MND", "nd", "nd", "vss", "vss", mirror),

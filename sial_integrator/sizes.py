@@ -96,7 +96,7 @@ def rail(table=None):
 
 
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
-BIAS_DEVICES = {"source": "pfet", "load": "pfet", "pair": "nfet", "mirror": "nfet", "tail": "nfet",
+BIAS_DEVICES = {"source": "pfet", "load": "pfet", "pair": "nfet", "mirror": "nfet", "driver": "nfet", "tail": "nfet",
                 "amplifier_mirror": "nfet", "compensation": "nfet", "startup_pull": "nfet",
                 "startup_switch": "pfet", "decoupling": "nfet"}
 BIAS_COUNTS = {"wide_units": 2, "rail_units": 1}
@@ -154,7 +154,7 @@ def bias(table=None):
         if not isinstance(entry.get(name), dict):
             raise SizeError(f"the sizes table has no [bias.{name}]")
         fets[name] = fet(f"bias.{name}", device, entry[name])
-    for name in ("tail", "amplifier_mirror"):
+    for name in ("tail", "amplifier_mirror", "driver"):
         if (fets[name].finger_width, fets[name].length) != (fets["mirror"].finger_width, fets["mirror"].length):
             raise SizeError(f"bias.{name} must have the finger of bias.mirror, so that their currents scale by finger count")
     return Bias(counts["wide_units"], counts["rail_units"], Resistor(float(width), float(length)), fets)

@@ -7,7 +7,7 @@ from sial_integrator import kit, layout, sizes
 
 @pytest.fixture
 def small(case):
-    return layout.gm_cell(sizes.load(case("sizes_small.toml")))
+    return layout.script(layout.gm_cell(sizes.load(case("sizes_small.toml"))))
 
 
 def parameters(text, cell):

@@ -1,3 +1,5 @@
+import copy
+
 import pytest
 
 from sial_integrator import sizes
@@ -57,3 +59,56 @@ def test_missing_device_fails():
 def test_unknown_key_fails():
     with pytest.raises(sizes.SizeError, match="unknown keys multiplier"):
         sizes.fet("gm_cell", "pfet", {"finger_width": 2.0, "fingers": 8, "length": 0.15, "multiplier": 2})
+
+
+def bias_table(group, key, value):
+    table = copy.deepcopy(sizes.load())
+    if group is None:
+        table["bias"][key] = value
+    else:
+        table["bias"][group][key] = value
+    return table
+
+
+def test_committed_bias_reads():
+    size = sizes.bias()
+    assert size.resistor.model == "sky130_fd_pr__res_high_po_1p41"
+    assert size.fets["source"].model == "sky130_fd_pr__pfet_01v8"
+    assert size.fets["decoupling"].model == "sky130_fd_pr__nfet_01v8"
+    assert size.wide_units >= 2 and size.rail_units >= 1
+
+
+@pytest.mark.parametrize("group, key, value, words", [
+    ("decoupling", "length", -5.0, r"bias\.decoupling\.nfet\.length = -5.0 must be above zero"),
+    ("source", "finger_width", "eight", r"bias\.source\.pfet\.finger_width = 'eight' is not a number"),
+    ("resistor", "length", -1.0, r"bias\.resistor\.length = -1.0 must be above zero"),
+    ("resistor", "length", 0.49, r"below the kit's 0.5 um"),
+    ("resistor", "width", 1.4, r"not one of the kit's"),
+    (None, "rail_units", 0, r"bias\.rail_units = 0 must be at least 1"),
+    (None, "wide_units", 1, r"bias\.wide_units = 1 must be at least 2"),
+    (None, "wide_units", 2.5, r"bias\.wide_units = 2.5 is not a whole number"),
+    (None, "spare", 1, r"bias has unknown keys spare"),
+    ("tail", "length", 1.0, r"bias\.tail must have the finger of bias\.mirror"),
+    ("driver", "finger_width", 2.0, r"bias\.driver must have the finger of bias\.mirror"),
+])
+def test_bias_size_past_each_bound_fails(group, key, value, words):
+    with pytest.raises(sizes.SizeError, match=words):
+        sizes.bias(bias_table(group, key, value))
+
+
+def test_bias_bounds_themselves_pass():
+    size = sizes.bias(bias_table(None, "wide_units", 2))
+    assert size.wide_units == 2
+    assert sizes.bias(bias_table("resistor", "length", 0.5)).resistor.length == 0.5
+
+
+def test_missing_bias_group_fails():
+    table = copy.deepcopy(sizes.load())
+    del table["bias"]["pair"]
+    with pytest.raises(sizes.SizeError, match=r"no \[bias\.pair\]"):
+        sizes.bias(table)
+
+
+def test_garbled_bias_table_fails():
+    with pytest.raises(sizes.SizeError, match="not TOML"):
+        sizes.bias(sizes.load("[bias]\nrail_units = = 13\n"))

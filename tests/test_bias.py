@@ -1,0 +1,95 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from sial_integrator import characterise as ch
+from sial_integrator import decks, runner, schematic, sizes
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+SCHEMATICS = [ROOT / "cells" / "gm_cell.spice", ROOT / "cells" / "bias.spice"]
+EXTRACTED = [ROOT / "build" / "extracted" / "gm_cell.spice", ROOT / "build" / "extracted" / "bias.spice"]
+OXIDE_F_PER_UM2 = 3.9 * 8.854e-12 / 4.148e-9 * 1e-12
+THRESHOLD_V = 0.5
+
+
+def simulate(folder, deck, expect):
+    result, = runner.require(runner.run([runner.Run("run", deck, expect)], folder, workers=1))
+    return result.values
+
+
+def bias_op(folder, corner, netlists):
+    expect = ("unit_gm_us", "vgm_v", "vtrip_v", "unit_trip_v", "supply_ua")
+    return simulate(folder, decks.bench(ROOT / "benches" / "bias_op.sp", corner, netlists), expect)
+
+
+def test_bench_deck_keeps_its_body():
+    text = decks.bench(ROOT / "benches" / "bias_op.sp", decks.corner("typical"), SCHEMATICS)
+    assert text.startswith("* bias operating point")
+    assert text.count(".include") == 2 and text.rstrip().endswith(".end")
+    assert [line.strip() for line in text.splitlines()].count(".end") == 1
+    assert "xb vdd 0 vgm vtrip ioffset imult bias" in text
+
+
+def test_bench_deck_without_end_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("* title\nv1 a 0 1\n")
+    with pytest.raises(decks.DeckError, match="has no .end"):
+        decks.bench(tmp_path / "deck.sp", decks.corner("typical"), [])
+
+
+def test_bench_deck_without_title_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("v1 a 0 1\n.end\n")
+    with pytest.raises(decks.DeckError, match="title line"):
+        decks.bench(tmp_path / "deck.sp", decks.corner("typical"), [])
+
+
+def test_missing_bench_deck_fails(tmp_path):
+    with pytest.raises(decks.DeckError, match="no bench deck"):
+        decks.bench(tmp_path / "none.sp", decks.corner("typical"), [])
+
+
+# second simulation: the unit gm that bias_op measures on a loaded instance, against the characterisation deck
+# of the same extracted gm_cell on an ideal rail at the voltage the bias made
+
+def test_unit_gm_against_the_characterisation(tmp_path):
+    corner = decks.corner("typical")
+    values = bias_op(tmp_path / "bias", corner, EXTRACTED)
+    net = ch.netlist("gm_cell", "extracted", ROOT)
+    expect = tuple(f"point_{figure}" for figure in ch.FIGURES)
+    ac = simulate(tmp_path / "ac", ch.ac_deck(net, corner, {"point": values["vgm_v"]}), expect)
+    point = ch.measured(ac, "point", values["vgm_v"])
+    assert values["unit_gm_us"] == pytest.approx(point.gm * 1e6, rel=0.02)
+    assert values["unit_trip_v"] == pytest.approx(point.trip, abs=0.002)
+
+
+# hand estimate: the rail source charges the decoupling, which holds charge only above its threshold, so
+# the rise from 10 % to 90 % of vgm takes Cox A (0.9 vgm - VT) / (I_source - I_loads)
+
+def test_rise_against_the_charge_of_the_decoupling(tmp_path):
+    size = sizes.bias()
+    values = simulate(tmp_path, decks.bench(CASES / "bias_charge.sp", decks.corner("typical"), SCHEMATICS),
+                      ("vgm_final_v", "rise_start_s", "rise_end_s", "finger_a", "load_a"))
+    decoupling = size.fets["decoupling"]
+    capacitance = OXIDE_F_PER_UM2 * decoupling.finger_width * decoupling.length * decoupling.fingers
+    source = values["finger_a"] * size.rail_units * size.fets["source"].fingers
+    estimate = capacitance * (0.9 * values["vgm_final_v"] - THRESHOLD_V) / (source - values["load_a"])
+    assert values["rise_end_s"] - values["rise_start_s"] == pytest.approx(estimate, rel=0.25)
+
+
+# the decoupling alone at each corner's rail, against at least 10 pF, and against Cox A at typical
+
+@pytest.mark.parametrize("corner_name", ["typical", "slow_hot", "slow_cold", "fast_cold", "fast_hot"])
+def test_decoupling_at_least_10_pf(tmp_path, corner_name):
+    corner = decks.corner(corner_name)
+    rail = bias_op(tmp_path / "op", corner, SCHEMATICS)["vgm_v"]
+    decoupling = sizes.bias().fets["decoupling"]
+    lines = "\n".join(schematic.group("MDC", "0", "rail", "0", "0", decoupling))
+    deck = (f"* decoupling at {corner.name}\n" + "\n".join(decks.models(corner)) +
+            f"\n.temp {corner.temp}\nvrail rail 0 dc {rail} ac 1\n{lines}\n.control\nac lin 1 1meg 1meg\n"
+            "let decoupling_pf = abs(imag(i(vrail))) / (2 * pi * 1e6) * 1e12\nprint decoupling_pf\n.endc\n.end\n")
+    farads = simulate(tmp_path / "cap", deck, ("decoupling_pf",))["decoupling_pf"] * 1e-12
+    assert farads >= 10e-12
+    if corner_name == "typical":
+        area = decoupling.finger_width * decoupling.length * decoupling.fingers
+        assert farads == pytest.approx(OXIDE_F_PER_UM2 * area, rel=0.15)

@@ -47,9 +47,12 @@ Sign-off is the machine's `signoff` command, configured in `signoff/correlator.t
 |---|---|---|
 | gm_cell | inverter transconductor, one nfet_01v8 (16 um) and one pfet_01v8 (32 um) at L = 0.15 um, two fingers each, pfet body on the cell's rail vgm | drawn; DRC, LVS and extraction pass |
 | gm_cell_10_20 | the same at 10/20 um, five fingers each, for comparison with the inverter rail sweep of the plan | drawn; DRC, LVS and extraction pass |
-| bias, integrator, multiplier, correlator | first-cut integrator sizes in `doc/first_cut.rst` | not built yet |
+| bias | constant-gm reference of gm_cell replicas with its amplifier and start-up, the pfet source that feeds vgm, the vtrip replica and 10 pF of MOS decoupling on vgm (`doc/bias.rst`) | drawn; DRC, LVS and extraction pass; its own rows in `signoff/correlator.toml` |
+| integrator, multiplier, correlator | first-cut integrator sizes in `doc/first_cut.rst` | not built yet |
 
-The gm_cell ports are `in`, `out`, `vgm` (the transconductor rail, also the pfet body) and `vss`. The drawn cells and their device sizes are in `sial_integrator/cells.toml`.
+The gm_cell ports are `in`, `out`, `vgm` (the transconductor rail, also the pfet body) and `vss`. The bias ports are `vdd`, `vss`, `vgm`, `vtrip`, `ioffset` and `imult` (`doc/bias.rst`). The drawn cells and their device sizes are in `sial_integrator/cells.toml`.
+
+`benches/bias_op.sp` and `benches/bias_startup.sp` load the bias with the integrator's twelve gm_cell units; the first prints the unit gm, vgm, vtrip and the supply current, the second the settling time of vgm after a vdd ramp of 1 ns and 1 us. Rows of the project's own (`design_*` in `signoff/correlator.toml`) hold them at every corner.
 
 `benches/gm_cell_op.sp` biases gm_cell on its own output at the pinned rail (vdd less 60 mV) and prints the trip voltage, the rail current and the small-signal conductance at each corner, and `benches/mismatch_keep.sp` prints one device's mismatch across a trim search. No specification row uses them, so `signoff run` skips them; run them with `signoff sim signoff/correlator.toml NAME`.
 

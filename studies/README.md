@@ -6,6 +6,8 @@ Short runs that back a decision but gate nothing. Each result file starts with t
 |---|---|---|
 | drift tests that tell a latched integrator core from a stable one, on a behavioural node (C, G and an offset current) | `.venv/bin/python studies/two_start.py` | two_start.txt |
 | input offset of an X1 pair: two extracted gm_cells on the typical regulated rail, 30 mismatch samples | `.venv/bin/python studies/pair_offset.py` | pair_offset.txt |
+| which regulation of the vgm rail holds the unit gm over the five corners: a fixed current, an nfet constant-gm reference, a constant-gm reference of gm_cell replicas, a servo to gm = 1 / R, and the drawn bias cell | `.venv/bin/python studies/bias_regulation.py` | bias_regulation.txt |
+| loop gain and phase margin of the bias reference and the capacitance of the rail decoupling at the five corners, and the bias at the five crossings | `.venv/bin/python studies/bias_loop.py` | bias_loop.txt |
 | whether a mismatch sample survives alterparam with reset, and alter, in a run of the sign-off tool | `signoff sim signoff/correlator.toml mismatch_keep --corner typical --schematic --samples 30` (bench `benches/mismatch_keep.sp`) | mismatch_keep.txt |
 
-The behavioural node of `two_start.py` stands for the integrator core, which is not drawn yet; it is a study, not a cell.
+The behavioural node of `two_start.py` stands for the integrator core, which is not drawn yet; it is a study, not a cell. The mirrors and amplifiers of the reference candidates in `bias_regulation.py` are behavioural too, because that study compares principles; its last row is the drawn bias cell at transistor level.
