@@ -41,7 +41,7 @@ One gm_cell with its input on its output (XREFA) sits on the reference rail ra, 
 Amplifier and start-up
 ----------------------
 
-The amplifier is a symmetrical OTA: an nfet pair at 4/4 um (two fingers), pfet mirrors of 8/1 um (four fingers) and an nfet output mirror of the 1/2 um finger, with its tail at an eighth of the reference current. Its output og drives 64 fingers of the same 1/2 um nfet, whose drain is the gate line pg of all the sources, held up by a diode-connected source unit. The output mirror and the pg driver run at the same current per finger, so the OTA is balanced at the output voltage that the driver needs at every corner, and the systematic offset is well under a millivolt. With three fingers of 10/10 um of nfet capacitance on og, besides the driver's gate, the loop gain is 48 dB to 49 dB, crossing 0 dB at 3.3 MHz to 4.0 MHz with 66 to 68 degrees of phase margin at the four regulated corners (``studies/bias_loop.txt``, schematic).
+The amplifier is a symmetrical OTA: an nfet pair at 4/4 um (two fingers), pfet mirrors of 8/1 um (four fingers) and an nfet output mirror of the 1/2 um finger, with its tail at an eighth of the reference current. Its output og drives 64 fingers of the same 1/2 um nfet, whose drain is the gate line pg of all the sources, held up by a diode-connected source unit. The output mirror and the pg driver run at the same current per finger, so the OTA is balanced at the output voltage that the driver needs at every corner, and the systematic offset is well under a millivolt. With three fingers of 10/10 um of nfet capacitance on og, besides the driver's gate, the loop gain crosses 0 dB at 3.3 MHz to 4.0 MHz with 66 to 68 degrees of phase margin at the four regulated corners (``studies/bias_loop.txt``, schematic, loop broken at og). A series source at the gates of the reference's two sources gave, at typical in the run made for this page, a crossing 9 percent higher and a margin one degree lower (``tests/test_bias.py`` holds them within 15 percent and 5 degrees). The two methods differ at 1 kHz (49 dB against 71 dB), because breaking at og opens every loop through og, while the series source opens only the loop through the two sources; they agree where the margin is read.
 
 With no current in the reference, og floats and nothing starts. A source unit (MPS) then carries no current, a long nfet (0.42/15 um) pulls its drain su to vss, and a small pfet (0.42/1 um) charges og from vdd. Once the sources conduct, MPS lifts su to vdd and the start-up switch is off. The start-up acts on og, not on pg, so that the slow node is charged once and the OTA takes over from there.
 

@@ -186,43 +186,6 @@ def gm_cell(table=None, kit="sky130A"):
     return inverter("gm_cell", table, kit)
 
 
-@dataclass(frozen=True)
-class Group:
-    size: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    rail: bool = False
-
-
-# the fingers of the bias schematic, by group
-BIAS_GROUPS = {
-    "MPA": Group("source", "ra", "pg", "vdd", "vdd"),
-    "MPB": Group("source", "rb", "pg", "vdd", "vdd"),
-    "MPN": Group("source", "nd", "pg", "vdd", "vdd"),
-    "MPD": Group("source", "pg", "pg", "vdd", "vdd"),
-    "MPS": Group("source", "su", "pg", "vdd", "vdd"),
-    "MPR": Group("source", "vgm", "pg", "vdd", "vdd", rail=True),
-    "MIA": Group("pair", "xa", "ra", "tail", "vss"),
-    "MIB": Group("pair", "xb", "rb", "tail", "vss"),
-    "MLA": Group("load", "xa", "xa", "vdd", "vdd"),
-    "MLB": Group("load", "xb", "xb", "vdd", "vdd"),
-    "MOA": Group("load", "og", "xa", "vdd", "vdd"),
-    "MOB": Group("load", "nm", "xb", "vdd", "vdd"),
-    "MNM": Group("amplifier_mirror", "nm", "nm", "vss", "vss"),
-    "MNO": Group("amplifier_mirror", "og", "nm", "vss", "vss"),
-    "MNT": Group("tail", "tail", "nd", "vss", "vss"),
-    "MNX": Group("driver", "pg", "og", "vss", "vss"),
-    "MCC": Group("compensation", "vss", "og", "vss", "vss"),
-    "MND": Group("mirror", "nd", "nd", "vss", "vss"),
-    "MNF": Group("mirror", "ioffset", "nd", "vss", "vss"),
-    "MNU": Group("mirror", "imult", "nd", "vss", "vss"),
-    "MNW": Group("startup_pull", "su", "vdd", "vss", "vss"),
-    "MSU": Group("startup_switch", "og", "su", "vdd", "vdd"),
-    "MDC": Group("decoupling", "vss", "vgm", "vss", "vss"),
-}
-
 # layout only: groups drawn as several devices of at most this many fingers, one row each
 BIAS_SPLIT = {"MDC": 10, "MND": 8, "MNF": 8, "MNU": 8, "MNX": 8}
 BIAS_SUPPLIES = ("vdd", "vss", "vgm")
@@ -237,7 +200,7 @@ def split(fingers, most):
 def bias_devices(size):
     """Every drawn device of the bias: instance name, group, fingers."""
     found = []
-    for name, group in BIAS_GROUPS.items():
+    for name, group in schematic.BIAS_GROUPS.items():
         fingers = size.fets[group.size].fingers * (size.rail_units if group.rail else 1)
         counts = split(fingers, BIAS_SPLIT.get(name))
         found += [(name if len(counts) == 1 else f"{name}{n}", group, count) for n, count in enumerate(counts, 1)]

@@ -92,7 +92,8 @@ def main(folder="build/studies/bias_loop"):
         else:
             figures = f"{values['gain_db']:15.1f} {'-':>15s} {'-':>13s}"
         print(f"{corner.name:10s} {values['rail_v']:8.3f} {figures} {cap.values['decoupling_pf']:16.2f}")
-    print("at slow_cold the rail pins and the amplifier has no headroom, so the loop is open there (no crossing)")
+    print("loop gain at 1 kHz with every loop through og open; at slow_cold the rail pins and the amplifier has no headroom,")
+    print("so the loop is open there (no crossing)")
 
     # the crossings outside the specification's corners, once, with benches/bias_op.sp
     crossings = list(decks.crossings(decks.corners()).values())

@@ -1,4 +1,5 @@
-import math
+import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -93,3 +94,28 @@ def test_decoupling_at_least_10_pf(tmp_path, corner_name):
     if corner_name == "typical":
         area = decoupling.finger_width * decoupling.length * decoupling.fingers
         assert farads == pytest.approx(OXIDE_F_PER_UM2 * area, rel=0.15)
+
+
+def study(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "studies" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# second simulation: the loop broken at og (studies/bias_loop.py) against a series source between pg and
+# the gates of the reference's two sources (Middlebrook's voltage injection, a high-impedance load there)
+
+def test_crossing_against_voltage_injection(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    loop = study("bias_loop")
+    corner = decks.corner("typical")
+    injected = re.sub(r"^(XMP[AB]\d+ r[ab]) pg ", r"\1 pgl ", schematic.bias(), flags=re.M)
+    injected = injected.replace(".ends bias", "vinject pgl pg dc 0 ac 1\n.ends bias")
+    deck = loop.loop_deck(corner).replace(loop.broken(schematic.bias()), injected)
+    deck = deck.replace("-v(xb.og) / v(xb.gate)", "-v(xb.pg) / v(xb.pgl)")
+    expect = ("crossing_mhz", "margin_deg")
+    broken = simulate(tmp_path / "broken", loop.loop_deck(corner), expect)
+    series = simulate(tmp_path / "series", deck, expect)
+    assert series["crossing_mhz"] == pytest.approx(broken["crossing_mhz"], rel=0.15)
+    assert series["margin_deg"] == pytest.approx(broken["margin_deg"], abs=5)

@@ -43,8 +43,8 @@ def test_groups_match_schematic():
         if "fet" in model:
             group = re.fullmatch(r"X(M[A-Z]+)\d+", name).group(1)
             seen.setdefault(group, []).append((tuple(terminals), model, float(parameters["W"]), float(parameters["L"])))
-    assert set(seen) == set(layout.BIAS_GROUPS)
-    for name, group in layout.BIAS_GROUPS.items():
+    assert set(seen) == set(schematic.BIAS_GROUPS)
+    for name, group in schematic.BIAS_GROUPS.items():
         device = size.fets[group.size]
         expected = ((group.drain, group.gate, group.source, group.body), device.model, device.finger_width, device.length)
         assert set(seen[name]) == {expected}
