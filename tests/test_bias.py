@@ -119,3 +119,29 @@ def test_crossing_against_voltage_injection(tmp_path, monkeypatch):
     series = simulate(tmp_path / "series", deck, expect)
     assert series["crossing_mhz"] == pytest.approx(broken["crossing_mhz"], rel=0.15)
     assert series["margin_deg"] == pytest.approx(broken["margin_deg"], abs=5)
+
+
+def settle(tmp_path, points):
+    """The settling measurement of bias_startup on a made-up vgm."""
+    text = (ROOT / "benches" / "bias_startup.sp").read_text()
+    control = text[text.index(".control"):text.index(".endc") + len(".endc")]
+    pwl = " ".join(f"{time} {value}" for time, value in points)
+    deck = f"* settling measurement\nvgm vgm 0 pwl {pwl}\nrgm vgm 0 1k\n{control}\n.end\n"
+    return simulate(tmp_path, deck, ("settle_us",))["settle_us"]
+
+
+# a ramp that enters the 1 % band about the final 1.0 V at 1.54 us, from above and from below
+
+@pytest.mark.parametrize("start", [1.05, 0.95])
+def test_settling_time_of_a_known_ramp(tmp_path, start):
+    assert settle(tmp_path, [(0, 0), ("0.1u", start), ("1.9u", 1.0), ("5u", 1.0)]) == pytest.approx(1.54, abs=0.005)
+
+
+def test_settling_after_an_excursion_counts_the_excursion(tmp_path):
+    points = [(0, 0), ("0.1u", 1.0), ("2u", 1.0), ("2.1u", 1.03), ("2.2u", 1.0), ("5u", 1.0)]
+    assert settle(tmp_path, points) > 2.1
+
+
+def test_settling_never_outside_the_band_fails(tmp_path):
+    with pytest.raises(runner.RunError):
+        settle(tmp_path, [(0, 1.0), ("5u", 1.0)])
