@@ -10,7 +10,7 @@ vdd      supply     1.62 V to 1.98 V
 vss      supply     ground and substrate
 vgm      output     transconductor rail for thirteen gm_cell units: the integrator's twelve and the vtrip replica
 vtrip    output     trip voltage of the replica, about 1 kOhm (1 / gm of one unit)
-ioffset  output     current sink for the offset trim, one reference current (30 uA at typical)
+ioffset  output     current sink for the offset trim, one reference current (about 29 uA at typical)
 imult    output     current sink for the multiplier, one reference current
 =======  =========  ==============================================================================
 
@@ -45,7 +45,7 @@ The amplifier is a symmetrical OTA: an nfet pair at 4/4 um (two fingers), pfet m
 
 With no current in the reference, og floats and nothing starts. A source unit (MPS) then carries no current, a long nfet (0.42/15 um) pulls its drain su to vss, and a small pfet (0.42/1 um) charges og from vdd. Once the sources conduct, MPS lifts su to vdd and the start-up switch is off. The start-up acts on og, not on pg, so that the slow node is charged once and the OTA takes over from there.
 
-At slow_cold the unit cannot reach its regulated gm below vdd, the reference rail rises towards vdd, the OTA inputs run out of headroom and og goes high. The driver then pulls pg low and the source enters triode, and vgm pins within about 20 mV of vdd. The current outputs follow pg, so at slow_cold they carry about 120 uA instead of 30 uA. The op benches give ngspice a ``.nodeset`` near the regulated state, because from an arbitrary start Newton can settle on a state that the start-up would leave; bias_op prints the amplifier's input error (``reference_error_mv``) so that a wrong operating point shows.
+At slow_cold the unit cannot reach its regulated gm below vdd, the reference rail rises towards vdd, the OTA inputs run out of headroom and og goes high. The driver then pulls pg low and the source enters triode, and vgm pins within about 20 mV of vdd. The current outputs follow pg, so at slow_cold they carry about 120 uA instead of about 29 uA. The op benches give ngspice a ``.nodeset`` near the regulated state, because from an arbitrary start Newton can settle on a state that the start-up would leave; bias_op prints the amplifier's input error (``reference_error_mv``) so that a wrong operating point shows.
 
 Source, decoupling and vtrip
 ----------------------------
