@@ -1,8 +1,7 @@
 from dataclasses import dataclass, field
 
-from .drawing import Instance, LayoutError, Port, Shape, shifted, snap, union
+from .drawing import VERTICAL, Instance, LayoutError, Port, Shape, shifted, snap, union
 
-VERTICAL = 0.3
 VIA2 = 0.28
 TRACK = 0.4
 WIDE_TRACK = 0.8

@@ -1,6 +1,9 @@
 from dataclasses import dataclass, field
 
 GRID = 0.005
+VIA1 = 0.26
+VIA1_END = 0.04
+VERTICAL = 0.3
 
 
 class LayoutError(ValueError):

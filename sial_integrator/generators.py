@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from . import sizes
-from .drawing import Cell, Exit, LayoutError, Port, Shape, Tcl, snap
+from .drawing import VERTICAL, VIA1, VIA1_END, Cell, Exit, LayoutError, Port, Shape, Tcl, snap
 
 # geometry of the kit's Magic mosfet generator from the device centre, for L of 0.33 um and more, where
 # every finger has a gate contact at both ends and no contact is pushed out
@@ -22,10 +22,7 @@ RESISTOR_RING_X = 0.565
 RESISTOR_RING_Y = 2.645
 RESISTOR_BODY_INSET = 0.2
 
-VIA1 = 0.26
-VIA1_END = 0.04
 VIA_PAD = 0.32
-VERTICAL = 0.3
 EXIT_OVER_RING = 0.45
 
 

@@ -6,8 +6,8 @@ from pathlib import Path
 from . import kit as kits
 from . import schematic, sizes
 from .channels import Row, route
-from .drawing import GRID, Cell, Exit, Instance, LayoutError, Port, Shape, Tcl, snap
-from .generators import EXIT_OVER_RING, VERTICAL, Mosfet, Resistor, via
+from .drawing import GRID, VERTICAL, VIA1, VIA1_END, Cell, Exit, Instance, LayoutError, Port, Shape, Tcl, snap
+from .generators import EXIT_OVER_RING, Mosfet, Resistor, via
 
 # geometry of the kit's Magic mosfet generator, from the device centre, for L under 0.26 um,
 # where it alternates the gate contacts between the top and bottom of the fingers
@@ -21,8 +21,6 @@ RING_OFFSET_X = (0.485, 0.655)
 RING_OFFSET_Y = {"nfet": (0.70, 0.87), "pfet": (0.745, 0.915)}
 WELL_OVER_DIFF = {"nfet": 1.05, "pfet": 1.095}
 
-VIA1 = 0.26
-VIA1_END = 0.04
 WELL_GAP = 0.5
 RAIL = 0.65
 GATE_BAR = 0.3

@@ -20,6 +20,13 @@ def simulate(folder, deck, expect):
     return result.values
 
 
+def study(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "studies" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def bias_op(folder, corner, netlists):
     expect = ("unit_gm_us", "vgm_v", "vtrip_v", "unit_trip_v", "supply_ua")
     return simulate(folder, decks.bench(ROOT / "benches" / "bias_op.sp", corner, netlists), expect)
@@ -85,22 +92,12 @@ def test_decoupling_at_least_10_pf(tmp_path, corner_name):
     corner = decks.corner(corner_name)
     rail = bias_op(tmp_path / "op", corner, SCHEMATICS)["vgm_v"]
     decoupling = sizes.bias().fets["decoupling"]
-    lines = "\n".join(schematic.group("MDC", "0", "rail", "0", "0", decoupling))
-    deck = (f"* decoupling at {corner.name}\n" + "\n".join(decks.models(corner)) +
-            f"\n.temp {corner.temp}\nvrail rail 0 dc {rail} ac 1\n{lines}\n.control\nac lin 1 1meg 1meg\n"
-            "let decoupling_pf = abs(imag(i(vrail))) / (2 * pi * 1e6) * 1e12\nprint decoupling_pf\n.endc\n.end\n")
+    deck = study("bias_loop").decoupling_deck(corner, rail)
     farads = simulate(tmp_path / "cap", deck, ("decoupling_pf",))["decoupling_pf"] * 1e-12
     assert farads >= 10e-12
     if corner_name == "typical":
         area = decoupling.finger_width * decoupling.length * decoupling.fingers
         assert farads == pytest.approx(OXIDE_F_PER_UM2 * area, rel=0.15)
-
-
-def study(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "studies" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 # second simulation: the loop broken at og (studies/bias_loop.py) against a series source between pg and
