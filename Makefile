@@ -5,8 +5,8 @@ TESTED := $(VENV)/.test
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CELLS := gm_cell gm_cell_10_20 bias
 # drawn at schematic level only, until their layouts exist
-SCHEMATICS := gm_trim integrator clocks
-BENCHES := integrator_ac
+SCHEMATICS := gm_trim boot_switch integrator clocks
+BENCHES := integrator_ac integrator_hold
 SOURCES := $(wildcard sial_integrator/*.py sial_integrator/*.toml sial_integrator/templates/*.j2)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/cells/%.spice) $(SCHEMATICS:%=build/cells/%.spice)

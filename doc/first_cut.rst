@@ -21,7 +21,7 @@ The offset trim has a sign bit and six magnitude bits (offset[6:0]) of current, 
 Measured pass
 -------------
 
-The budget puts 3.2 Cgg of X1 on each node, and it gives the gain trim a step in k by width share. The drawn core has less capacitance than that, and its trim moves G by less than its width share, so the measured pass sizes the trim unit and the MIM from simulations of the core instead. Each run writes the core in memory from the pass's sizes (the gm_trim and integrator schematic writers) and includes the gm_cell and bias schematics of ``cells/``. It runs through the project's runner, one ngspice thread a run, with the run folders under the command's ``--folder``.
+The budget puts 3.2 Cgg of X1 on each node, and it gives the gain trim a step in k by width share. The drawn core has less capacitance than that, and its trim moves G by less than its width share, so the measured pass sizes the trim unit and the MIM from simulations of the core instead. Each run writes the core in memory from the pass's sizes (the gm_trim writer and the integrator writer's core view, which has X1, the network and the trims straight on the capacitors, without the hold switches, the clamp and the clock generator) and includes the gm_cell and bias schematics of ``cells/``. The hold switch lowers the UGF by about 3 % (``integrator.rst``), which the sizes do not yet count. It runs through the project's runner, one ngspice thread a run, with the run folders under the command's ``--folder``.
 
 =====================  ================================================================
 port or node           drive

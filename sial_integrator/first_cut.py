@@ -409,7 +409,7 @@ def core_deck(corner, table, cut, nodesets):
     for code in CODES:
         alters = [f"alter vtrim{bit} dc = {corner.vdd if code >> bit & 1 else 0:g}" for bit in range(size.trim_bits)]
         measures.append(CORE_CODE.format(code=code, alters="\n".join(alters), gain=GAIN_FREQUENCY, node=NODE_FREQUENCY))
-    cells = schematic.inverter("gm_trim", table) + schematic.integrator(table, cut)
+    cells = schematic.inverter("gm_trim", table) + schematic.integrator(table, cut, hold=False)
     body = CORE_BENCH.format(cells=cells, ports=ports, sources="\n".join(sources), nodesets="\n".join(nodesets),
                              nodeset=NODESET_V, inductor=SYMMETRIC_INDUCTOR, measures="\n".join(measures))
     return decks.render("bench.j2", corner, title="integrator core, output conductance, gm1 and node", params={},

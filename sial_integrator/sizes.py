@@ -218,6 +218,29 @@ def integrator(table=None, cut=None):
                       _count("integrator.trim_units_a_switch", entry.get("trim_units_a_switch"), 1), fets)
 
 
+BOOT_SWITCH_DEVICES = {"switch": "nfet", "recharge_nfet": "nfet", "charge_pfet": "pfet", "plate_nfet": "nfet",
+                       "plate_pfet": "pfet", "follower_nfet": "nfet", "pass_pfet": "pfet", "pass_pull_nfet": "nfet",
+                       "pass_pull_pfet": "pfet", "cascode_nfet": "nfet", "gate_pull_nfet": "nfet", "logic_nfet": "nfet",
+                       "logic_pfet": "pfet", "delay_nfet": "nfet", "delay_pfet": "pfet"}
+
+
+@dataclass(frozen=True)
+class BootSwitch:
+    capacitor_side: float
+    fets: dict
+
+
+def boot_switch(table=None):
+    table = load() if table is None else table
+    entry = table.get("boot_switch")
+    if not isinstance(entry, dict):
+        raise SizeError("the sizes table has no [boot_switch]")
+    if extra := set(entry) - set(BOOT_SWITCH_DEVICES) - {"capacitor_side"}:
+        raise SizeError(f"boot_switch has unknown keys {', '.join(sorted(extra))}")
+    return BootSwitch(_positive("boot_switch.capacitor_side", entry.get("capacitor_side")),
+                      groups("boot_switch", entry, BOOT_SWITCH_DEVICES))
+
+
 CLOCKS_DEVICES = {"logic_nfet": "nfet", "logic_pfet": "pfet", "delay_nfet": "nfet", "delay_pfet": "pfet",
                   "driver_nfet": "nfet", "driver_pfet": "pfet"}
 

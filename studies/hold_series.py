@@ -120,7 +120,7 @@ MIM_SIDE = re.compile(r"X(CP|CN|MK\d+|MKP\d+|MKN\d+)", re.I)
 
 
 def series_integrator(text, size):
-    """integrator_series: the integrator of schematic.integrator with the transconductor outputs (and the offset trim)
+    """integrator_series: the core view of schematic.integrator (hold=False) with the transconductor outputs (and the offset trim)
     moved to core_p and core_n, the MIM capacitors and the reset left on out_p and out_n, and the form added."""
     lines = text.splitlines()
     heads = [n for n, line in enumerate(lines) if line.startswith(".subckt integrator ")]
@@ -509,7 +509,7 @@ def study(folder=FOLDER, size=Sizes()):
     corners = {name: decks.corner(name) for name in CODES}
     cells = {}
     for form in FORMS:
-        text, devices = series_integrator(schematic.integrator(), replace(size, dummies=form == "dummies"))
+        text, devices = series_integrator(schematic.integrator(hold=False), replace(size, dummies=form == "dummies"))
         cells[form] = (write(folder / "cells" / f"integrator_series_{form}.spice", text), text, devices)
     seconds, count = {}, 0
 

@@ -118,17 +118,17 @@ def test_tie_and_core_never_overlap():
 
 def test_rail_switched_netlist():
     size = sizes.integrator()
-    text = rail.rail_switched(schematic.integrator(), rail.TIED, size)
+    text = rail.rail_switched(schematic.integrator(hold=False), rail.TIED, size)
     lines = text.splitlines()
     assert sum(line.endswith(" vgc vsc vgm vss gm_cell_switched") for line in lines) == 16
     assert sum(line.startswith("XMH") for line in lines) == rail.TIED.header.fingers
     assert sum(line.startswith("XD") and line.endswith("gm_cell_switched") for line in lines) == 16
     assert not any(" vgm vss gm_cell" in line and line.endswith("gm_cell") for line in lines)
-    open_footer = rail.rail_switched(schematic.integrator(), rail.OPEN_FOOTER, size)
+    open_footer = rail.rail_switched(schematic.integrator(hold=False), rail.OPEN_FOOTER, size)
     assert not any(line.startswith(("XMSN", "XMSP")) for line in open_footer.splitlines())
 
 
 def test_netlist_that_misses_an_edit_fails():
-    text = "\n".join(line for line in schematic.integrator().splitlines() if not line.startswith("XMTH0_"))
+    text = "\n".join(line for line in schematic.integrator(hold=False).splitlines() if not line.startswith("XMTH0_"))
     with pytest.raises(rail.StudyError, match="header 30 \\(not 31\\)"):
         rail.rail_switched(text, rail.TIED, sizes.integrator())

@@ -79,7 +79,7 @@ def test_garbled_vector_fails(tmp_path):
 # the edited netlist
 
 def test_form_moves_the_core_and_keeps_the_capacitors():
-    text, devices = hold.series_integrator(schematic.integrator(), hold.Sizes())
+    text, devices = hold.series_integrator(schematic.integrator(hold=False), hold.Sizes())
     lines = text.splitlines()
     assert lines[0].startswith(".subckt integrator_series in_p in_n out_p out_n ") and lines[0].endswith(" ".join(hold.CLOCKS))
     assert "X1P1 in_p core_p vgm vss gm_cell" in lines

@@ -1,22 +1,18 @@
 {% import "calibration.j2" as calibration with context -%}
+{% import "linear.j2" as parts with context -%}
 * integrator_ac: bias and integrator at the calibrated codes, linearised about the symmetric state
 {{ generated }}
 .csparam hi={vdd}
 xb vdd 0 vgm vtrip ioffset imult bias
-xi in_p in_n out_p out_n vtrip reset {% for bit in range(trim_bits) %}trim{{ bit }} {% endfor %}{% for bit in range(offset_bits + 1) %}offset{{ bit }} {% endfor %}ioffset vgm vdd 0 integrator
+{{ parts.instance() }}
 vdd vdd 0 {vdd}
 vmult imult 0 {vdd/2}
 
-* codes, set by the calibration
-{% for bit in range(trim_bits) %}
-vtrim{{ bit }} trim{{ bit }} 0 dc 0
-{% endfor %}
-{% for bit in range(offset_bits + 1) %}
-voffset{{ bit }} offset{{ bit }} 0 dc 0
-{% endfor %}
-
-* reset closed at the start of every transient and open for op and ac
+{{ parts.code_sources() }}
+* reset closed at the start of every transient and open for op and ac; integrate always high, so that the
+* hold switches close once reset has opened
 vreset reset 0 dc 0 pwl(0 {vdd} {{ timing.release }} {vdd} {{ timing.released }} 0)
+vintegrate integrate 0 dc {vdd}
 
 * inputs about vtrip: a start pulse of either sign for the calibration, and the ac drive
 vshape shape 0 dc 0 pwl(0 0 {{ timing.pulse[0] }} 0 {{ timing.pulse[1] }} 1 {{ timing.pulse[2] }} 1 {{ timing.pulse[3] }} 0)
@@ -36,36 +32,20 @@ cloadn out_n 0 1e-18
 lsymmetric out_p symmetric 1e9
 rsymmetric symmetric out_n 1e12
 
+{{ parts.keep_sources() }}
+{{ parts.clamp_start() }}
+
 .nodeset v(xb.og)=0.75 v(xb.pg)=0.8 v(xb.ra)=1.2 v(xb.rb)=1.2 v(vgm)=1.2
 .nodeset v(out_p)={{ nodeset_v }} v(out_n)={{ nodeset_v }}
 
 .control
 option noinit
-let delvto_before_mv = {{ probe }} * 1e3
-print delvto_before_mv
+{{ parts.calibrated() }}
 
-{% if codes %}
-* codes given, not searched
-set trim_code = {{ codes.trim }}
-set first_latched = {{ codes.first_latched }}
-set offset_sign = {{ codes.offset_sign }}
-set offset_magnitude = {{ codes.offset_magnitude }}
-{{ calibration.set_trim("$trim_code") }}
-{{ calibration.set_offset("$offset_sign", "$offset_magnitude") }}
-{% else %}
-{{ calibration.calibrate() }}
-{% endif %}
-
-let delvto_after_mv = {{ probe }} * 1e3
-let trim_code = $trim_code
-let first_latched = $first_latched
-let offset_sign = $offset_sign
-let offset_magnitude = $offset_magnitude
-print delvto_after_mv trim_code first_latched offset_sign offset_magnitude
+{{ parts.hold_plates() }}
 
 * gain, with no load and with the load, about the symmetric state
-alter rsymmetric r = 1e-3
-op
+{{ parts.linearise() }}
 let vgm_v = v(vgm)
 let vtrip_v = v(vtrip)
 let out_common_v = (v(out_p) + v(out_n)) / 2
@@ -74,18 +54,7 @@ let symmetric_current_ua = i(lsymmetric) * 1e6
 print vgm_v vtrip_v out_common_v out_difference_mv symmetric_current_ua
 alter vinp acmag = 0.5
 alter vinn acmag = 0.5
-ac dec 20 10k 10g
-let gain_db = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))
-meas ac gain_10k_db find gain_db at=10k
-set gain_10k_db = "$&gain_10k_db"
-
-* a gain below unity from 10 kHz has no crossing, and its UGF is given as zero
-if $gain_10k_db gt 0
-  meas ac ugf_hz when gain_db=0 fall=1
-  let ugf_mhz = ugf_hz / 1e6
-else
-  let ugf_mhz = 0
-end
+{{ parts.ugf() }}
 print ugf_mhz
 alter cloadp c = {{ load }}
 alter cloadn c = {{ load }}
