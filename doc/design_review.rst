@@ -36,12 +36,12 @@ The plan of the correlator was read for faults in ordinary operation, in limits 
      - slow_cold, output at vtrip + 100 mV: the NMOS hold switch has about 0.9 V threshold with body effect against 0.83 V of drive, so the held value compresses by about 12 percent and the switch adds a pole near the UGF.
      - risks integrator_unity_gain; no row saw the compression
      - Bootstrapped gate drive for the hold and reset switches, or rail-switched inverters. Low-threshold devices are not used.
-     - held-value figure of integrator_hold and integrator_unity_gain at slow_cold (pending rows)
+     - integrator_hold on the schematic: the held value is 1.006 to 1.013 of the core's output (design_hold_transfer) and misses the band of the leaky integration (design_held_band, pending) because the core compresses by itself; with the hold gates driven at vdd, without the bootstrap, slow_cold gave 0.509 of the leaky integration against 0.503 with it (``studies/hold_linearity.txt``); integrator_unity_gain at slow_cold 514 MHz and 484 MHz with 50 fF on the schematic
    * - DR6
      - fast corners: a droop window that starts 0.5 ns after the hold edge misses the 4 to 5 percent pedestal; a signed figure near zero can pass a lone maximum; hold-off to clamp-on had no dead time, and 10 ps of overlap loses a third of the held value at ff.
      - risks hold_droop passing for the wrong reason
      - Droop is measured from the hold edge as a magnitude and the pedestal is printed. Every edge between hold, clamp and reset has at least 100 ps of dead time.
-     - hold_droop at every corner, dead time printed at fast_cold (pending row ``correlator:spec:hold_droop``)
+     - hold_droop/schematic at every corner, at most 1.34 % (typical) with the pedestal counted; the least dead time at the switches in integrator_hold is 215 ps (fast_cold), and design_dead_time holds the clock generator's drives (extracted item pending until the layout)
    * - DR7
      - clean clone in CI: rerunning the optimiser over every corner would not end in time.
      - blocks CI
@@ -101,7 +101,7 @@ The integrator plan was revised after the first cut and the review above (two fo
      - hold with an offset code other than zero: one trim step (about 2 uA) flowing onto the held node moves the held value by 68 mV over 20 ns on 604 fF in the rail-switched form, or by 0.56 V on 73 fF in the series form, against 4 mV. A corner bench without mismatch can end at code zero and never show it.
      - blocks hold_droop
      - The trim current enters on the transconductor side of the series switch, or is steered into the dummy bank with the core current, and integrator_hold runs once with the offset code at mid-scale.
-     - the issue "Hold switch, clock generator and the hold bench": integrator_hold with the offset code at mid-scale (pending row ``correlator:spec:hold_droop``)
+     - integrator_hold's second frame with the offset code at mid-scale, printed into hold_droop: 0.56 % to 1.04 % on the schematic
    * - DR16
      - CI: a search that raises the trim code one step at a time takes 16 to 32 transients, about 1,750 across the calibrated benches, the samples and the fault copies, which would need under 2.7 core-seconds a transient to fit 40 minutes on 2 cores.
      - blocks CI
@@ -111,7 +111,7 @@ The integrator plan was revised after the first cut and the review above (two fo
      - rail-switched hold, typical corner: the inverters that are switched off keep drawing current from their floating virtual rails (0.4 pF to 1 pF) and integrate on for about 0.25 ns to 0.5 ns, 4.9 mV to 8.4 mV on 200 mV against 4 mV in all.
      - risks hold_droop
      - The virtual rails are pulled to vtrip while the core is off, and the droop from 1 ns to 20 ns after the hold edge is printed apart.
-     - the issue "Hold switch, clock generator and the hold bench": the hold study at slow_cold and fast_hot, and hold_droop (pending row ``correlator:spec:hold_droop``)
+     - ``studies/hold_rail_switched.txt`` at slow_cold and fast_hot; the series form was chosen, and integrator_hold prints the droop from 1 ns to 20 ns after the edge, at most 0.001 % on the schematic
    * - DR18
      - typical corner with mismatch: the untrimmed offset pushes both spread runs by about 58 mV a node at 1 sigma (136 mV in the worst sample), out of small signal, so the latch is called up to one step late and the chosen code sits 0 to 1 step from the latch instead of 1 to 2.
      - risks integrator_stability_mismatch

@@ -14,6 +14,7 @@ Short runs that back a decision but gate nothing. Each result file starts with t
 | the time of one calibration transient and of one integrator_ac run at typical on the schematic, one ngspice thread | `.venv/bin/python studies/integrator_timing.py` | integrator_timing.txt |
 | the series form of the hold switch: a bootstrapped nfet between the transconductor output and the MIM, with and without half-size dummies, and the clamp, at slow_cold and fast_hot | `.venv/bin/python studies/hold_series.py` | hold_series.txt |
 | the rail-switched form of the hold switch: headers and footers on the core's rails, a dummy bank for the rail current and ties of the virtual rails to vtrip, at slow_cold and fast_hot | `.venv/bin/python studies/hold_rail_switched.py` | hold_rail_switched.txt |
+| gate-to-channel voltages and junction bias of every device of boot_switch alone in two hold frames at the five corners, for the committed cell and a proposed one without the delay inverters, with a slow bottom-plate pull-down and a lift nfet | `.venv/bin/python studies/boot_switch_stress.py` | boot_switch_stress.txt |
 | the held value of the built integrator against a leaky integration of the same input, from 20 mV to 350 mV, at slow_cold, fast_hot and fast_cold, and with the hold switches' gates driven from the hold drive without the bootstrap | `.venv/bin/python studies/hold_linearity.py` | hold_linearity.txt |
 
 The behavioural node of `two_start.py` stands for the integrator core, which is not drawn yet; it is a study, not a cell. The mirrors and amplifiers of the reference candidates in `bias_regulation.py` are behavioural too, because that study compares principles; its last row is the drawn bias cell at transistor level.
