@@ -55,7 +55,6 @@ def fet(name, device, entry):
     return Fet(MODELS[device], float(finger_width), fingers, float(length))
 
 
-
 def groups(cell, entry, devices):
     """The fets of a cell's device groups, [cell.NAME] for each NAME of devices."""
     fets = {}
@@ -64,6 +63,18 @@ def groups(cell, entry, devices):
             raise SizeError(f"the sizes table has no [{cell}.{name}]")
         fets[name] = fet(f"{cell}.{name}", device, entry[name])
     return fets
+
+
+def section(table, name, known):
+    """[name] of the sizes table (the packaged one where table is None), with no keys but those known."""
+    table = load() if table is None else table
+    entry = table.get(name)
+    if not isinstance(entry, dict):
+        raise SizeError(f"the sizes table has no [{name}]")
+    if extra := set(entry) - set(known):
+        raise SizeError(f"{name} has unknown keys {', '.join(sorted(extra))}")
+    return entry
+
 
 def load(text=None):
     if text is None:
@@ -139,12 +150,7 @@ def _count(where, value, least):
 
 
 def bias(table=None):
-    table = load() if table is None else table
-    entry = table.get("bias")
-    if not isinstance(entry, dict):
-        raise SizeError("the sizes table has no [bias]")
-    if extra := set(entry) - set(BIAS_DEVICES) - set(BIAS_COUNTS) - {"resistor"}:
-        raise SizeError(f"bias has unknown keys {', '.join(sorted(extra))}")
+    entry = section(table, "bias", {*BIAS_DEVICES, *BIAS_COUNTS, "resistor"})
     counts = {}
     for key, least in BIAS_COUNTS.items():
         if key not in entry:
@@ -231,12 +237,7 @@ class BootSwitch:
 
 
 def boot_switch(table=None):
-    table = load() if table is None else table
-    entry = table.get("boot_switch")
-    if not isinstance(entry, dict):
-        raise SizeError("the sizes table has no [boot_switch]")
-    if extra := set(entry) - set(BOOT_SWITCH_DEVICES) - {"capacitor_side"}:
-        raise SizeError(f"boot_switch has unknown keys {', '.join(sorted(extra))}")
+    entry = section(table, "boot_switch", {*BOOT_SWITCH_DEVICES, "capacitor_side"})
     return BootSwitch(_positive("boot_switch.capacitor_side", entry.get("capacitor_side")),
                       groups("boot_switch", entry, BOOT_SWITCH_DEVICES))
 
@@ -246,10 +247,5 @@ CLOCKS_DEVICES = {"logic_nfet": "nfet", "logic_pfet": "pfet", "delay_nfet": "nfe
 
 
 def clocks(table=None):
-    table = load() if table is None else table
-    entry = table.get("clocks")
-    if not isinstance(entry, dict):
-        raise SizeError("the sizes table has no [clocks]")
-    if extra := set(entry) - set(CLOCKS_DEVICES):
-        raise SizeError(f"clocks has unknown keys {', '.join(sorted(extra))}")
+    entry = section(table, "clocks", set(CLOCKS_DEVICES))
     return groups("clocks", entry, CLOCKS_DEVICES)

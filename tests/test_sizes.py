@@ -112,3 +112,24 @@ def test_missing_bias_group_fails():
 def test_garbled_bias_table_fails():
     with pytest.raises(sizes.SizeError, match="not TOML"):
         sizes.bias(sizes.load("[bias]\nrail_units = = 13\n"))
+
+
+def test_boot_switch_reads_its_section():
+    size = sizes.boot_switch()
+    assert size.capacitor_side > 0 and size.fets["switch"].model == "sky130_fd_pr__nfet_01v8"
+    assert size.fets["charge_pfet"].model == "sky130_fd_pr__pfet_01v8"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda table: table.pop("boot_switch"), r"no \[boot_switch\]"),
+    (lambda table: table["boot_switch"].update(spare=1), "boot_switch has unknown keys spare"),
+    (lambda table: table["boot_switch"].pop("capacitor_side"), "capacitor_side = None is not a number"),
+    (lambda table: table["boot_switch"].pop("cascode_nfet"), r"no \[boot_switch.cascode_nfet\]"),
+    (lambda table: table["clocks"].update(spare=1), "clocks has unknown keys spare"),
+])
+def test_boot_switch_and_clocks_sections_fail_when_garbled(edit, message):
+    table = copy.deepcopy(sizes.load())
+    edit(table)
+    read = sizes.clocks if message.startswith("clocks") else sizes.boot_switch
+    with pytest.raises(sizes.SizeError, match=message):
+        read(table)
