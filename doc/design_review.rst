@@ -106,7 +106,7 @@ The integrator plan was revised after the first cut and the review above (two fo
      - CI: a search that raises the trim code one step at a time takes 16 to 32 transients, about 1,750 across the calibrated benches, the samples and the fault copies, which would need under 2.7 core-seconds a transient to fit 40 minutes on 2 cores.
      - blocks CI
      - Bisection (ten short transients a search), one search a bench deck, and a measured transient time of the extracted integrator.
-     - ``studies/integrator_timing.txt``: on the schematic at typical, one calibration transient takes 0.72 s of ngspice's analysis time (mean of the 26 of a search) and one integrator_ac run 27.6 s of wall clock, 5.7 s of it loading the models; ``.ci/run`` on a clean clone of commit 77e1584 took 11 min 36 s on 2 cores (``taskset -c 0,1``), of which the tests took 161 s, the spec check 461 s and the two fault copies 26 s; the extracted transient is timed when the layout exists
+     - ``studies/integrator_timing.txt``: on the schematic at typical, one calibration transient takes 0.72 s of ngspice's analysis time (mean of the 26 of a search) and one integrator_ac run 27.6 s of wall clock, 5.7 s of it loading the models; ``.ci/run`` on a clean clone of commit 77e1584 took 11 min 36 s on 2 cores (``taskset -c 0,1``), of which the tests took 161 s, the spec check 461 s and the two fault copies 26 s; on commit 4ec358f, the first with the hold switches and integrator_hold, it took 28 min 38 s (tests 290 s, spec check 1286 s, fault copies 75 s); the extracted transient is timed when the layout exists
    * - DR17
      - rail-switched hold, typical corner: the inverters that are switched off keep drawing current from their floating virtual rails (0.4 pF to 1 pF) and integrate on for about 0.25 ns to 0.5 ns, 4.9 mV to 8.4 mV on 200 mV against 4 mV in all.
      - risks hold_droop
