@@ -1,10 +1,10 @@
-* bias operating point with eighteen gm_cell units on vgm, sixteen for the core and two for the trim pairs
+* bias operating point with eleven gm_cell units on vgm, eight for X1 and three for the network and the trim pairs
 xb vdd 0 vgm vtrip ioffset imult bias
 vdd vdd 0 {vdd}
 voffset ioffset 0 {vdd/2}
 vmult imult 0 {vdd/2}
 
-* sixteen units self-biased, and two driven in antiphase as the differential integrator drives its units, so
+* nine units self-biased, and two driven in antiphase as the differential integrator drives its units, so
 * that the rail carries no signal current and the first of the two can be measured at its terminals
 xl1 l1 l1 vgm 0 gm_cell
 xl2 l2 l2 vgm 0 gm_cell
@@ -15,13 +15,6 @@ xl6 l6 l6 vgm 0 gm_cell
 xl7 l7 l7 vgm 0 gm_cell
 xl8 l8 l8 vgm 0 gm_cell
 xl9 l9 l9 vgm 0 gm_cell
-xl10 l10 l10 vgm 0 gm_cell
-xl11 l11 l11 vgm 0 gm_cell
-xl12 l12 l12 vgm 0 gm_cell
-xl13 l13 l13 vgm 0 gm_cell
-xl14 l14 l14 vgm 0 gm_cell
-xl15 l15 l15 vgm 0 gm_cell
-xl16 l16 l16 vgm 0 gm_cell
 xu in out vgm 0 gm_cell
 lfb out fb 1
 vin in fb dc 0 ac 0

@@ -1,4 +1,4 @@
-* bias start-up from a vdd ramp, with eighteen gm_cell units on vgm, sixteen for the core and two for the trim pairs
+* bias start-up from a vdd ramp, with eleven gm_cell units on vgm, eight for X1 and three for the network and the trim pairs
 .param ramp=1n
 xb vdd 0 vgm vtrip ioffset imult bias
 vdd vdd 0 pwl 0 0 {ramp} {vdd}
@@ -15,13 +15,6 @@ xl8 l8 l8 vgm 0 gm_cell
 xl9 l9 l9 vgm 0 gm_cell
 xl10 l10 l10 vgm 0 gm_cell
 xl11 l11 l11 vgm 0 gm_cell
-xl12 l12 l12 vgm 0 gm_cell
-xl13 l13 l13 vgm 0 gm_cell
-xl14 l14 l14 vgm 0 gm_cell
-xl15 l15 l15 vgm 0 gm_cell
-xl16 l16 l16 vgm 0 gm_cell
-xl17 l17 l17 vgm 0 gm_cell
-xl18 l18 l18 vgm 0 gm_cell
 
 .control
 tran 1n 5u uic

@@ -8,7 +8,7 @@ port     direction  description
 =======  =========  ==============================================================================
 vdd      supply     1.62 V to 1.98 V
 vss      supply     ground and substrate
-vgm      output     transconductor rail for nineteen gm_cell units (the integrator's sixteen, two for its trim pairs, the vtrip replica)
+vgm      output     transconductor rail for twelve gm_cell units (the integrator's X1, network and trim pairs, the vtrip replica)
 vtrip    output     trip voltage of the replica, about 1 kOhm (1 / gm of one unit)
 ioffset  output     current sink for the offset trim, one reference current (about 29 uA at typical)
 imult    output     current sink for the multiplier, one reference current
@@ -50,7 +50,7 @@ At slow_cold the unit cannot reach its regulated gm below vdd, the reference rai
 Source, decoupling and vtrip
 ----------------------------
 
-Every source unit is two fingers of 8/0.5 um pfet on pg. The rail source has nineteen units, one for each gm_cell on vgm, so the units draw the reference current at the rail where they have the reference's gm. Sixteen are the units of the integrator's core (``first_cut.rst``), two stand for its gain-trim pairs at mid code, and one is the vtrip replica. At the calibrated codes of ``integrator.rst`` (9 at slow_cold to 27 at fast_hot, two gm_trim units a code) the trim pairs draw 1.3 to 3.8 units of current. Where they draw less than two, the other units on the rail carry a little more than the reference current and give a little more gm, and where they draw more, a little less.
+Every source unit is two fingers of 8/0.5 um pfet on pg. The rail source has twelve units, one for each gm_cell's worth of nfet width on vgm, so the units draw the reference current at the rail where they have the reference's gm. Eight are X1 of the integrator's core, two are its network of ten gm_net units of 3.2 um, about one stands for its gain-trim pairs at mid code, and one is the vtrip replica (``first_cut.rst`` gives the count). At the calibrated codes of ``integrator.rst`` (5 at slow_cold to 18 at fast_hot, two gm_trim units of 0.42 um a code) the trim pairs draw 0.26 to 0.95 units of current against the 0.84 counted. Where they draw less, the other units on the rail carry a little more than the reference current and give a little more gm, and where they draw more, a little less. The core of commit eb5881e, with a network of gm_cell units and a 1.10 um trim unit, had nineteen.
 
 The decoupling is 48 nfet fingers of 6/5 um (1,440 um2, 12.0 pF of oxide capacitance) with the gate on vgm and source, drain and body on vss. The gate is above the threshold at every corner, so the capacitor is in inversion: 10.9 pF (fast_hot) to 11.4 pF (slow_cold) at the rail of each corner (``studies/bias_loop.txt``). ``tests/test_bias.py`` holds it at 10 pF or more at every corner.
 
@@ -72,32 +72,32 @@ Rows of the project's own
 row                  figure                               limit            corners
 ===================  ===================================  ===============  ===========================
 design_bias_gm       bias_op.unit_gm_us                   520 to 1140 uS   all but slow_cold
-design_bias_pinned   bias_op.rail_headroom_mv             at most 80 mV    slow_cold
+design_bias_pinned   bias_op.rail_headroom_mv             at most 30 mV    slow_cold
 design_vtrip         bias_op.vtrip_error_mv               -10 to 10 mV     all
 design_bias_startup  bias_startup.settle_us, ramps of     at most 2 us     all
                      1 ns and 1 us
 ===================  ===================================  ===============  ===========================
 
-The band of design_bias_gm comes from the first cut (``first_cut.rst``). There the unit at 880 uS gives UGFs from 678 MHz (fast_cold, 50 fF) to 770 MHz (slow_hot, no load) at the regulated corners. At a fixed node capacitance the UGF scales with gm, so 400 MHz with the load needs at least 880 x 400 / 678 = 519 uS at every corner, and 1.0 GHz without it allows at most 880 x 1000 / 770 = 1143 uS, which give 520 uS and 1140 uS once rounded inward. The band is a first-order one, because the device capacitance of the node moves a little with the rail. slow_cold is left out of it, because the rail pins there and the unit gives the most gm it can, and design_bias_pinned holds that corner instead.
+The band of design_bias_gm comes from the first cut (``first_cut.rst``). There the unit at 880 uS gives UGFs from 678 MHz (fast_cold, 50 fF) to 770 MHz (slow_hot, no load) at the regulated corners. At a fixed node capacitance the UGF scales with gm, so 400 MHz with the load needs at least 880 x 400 / 678 = 519 uS at every corner, and 1.0 GHz without it allows at most 880 x 1000 / 770 = 1143 uS, which give 520 uS and 1140 uS once rounded inward. The band is a first-order one, because the device capacitance of the node moves a little with the rail. slow_cold is left out of it, because the rail pins there and the unit gives the most gm it can, and design_bias_pinned holds that corner instead. Its limit was 80 mV until design review DR23: the pinned unit loses about 1 % of gm a millivolt of headroom (659 uS at 20 mV, 435 uS at 60 mV), and the integrator's slow_cold UGF after extraction leaves no room for more than about 30 mV.
 
-bias_op loads vgm with eighteen gm_cell units, sixteen for the integrator's core and two for its trim pairs at mid code. Sixteen of them are self-biased, and the other two are driven in antiphase at 10 MHz, as the differential integrator drives its units, so that the rail carries no signal current, and the first of the two is measured at its terminals. bias_startup, with the same eighteen units on vgm all self-biased, ramps vdd from 0 V in 1 ns and in 1 us and gives the time from the start of the ramp until vgm stays within 1 percent of its value at 5 us.
+bias_op loads vgm with eleven gm_cell units, eight for the integrator's X1 and three for its network and trim pairs at mid code. Nine of them are self-biased, and the other two are driven in antiphase at 10 MHz, as the differential integrator drives its units, so that the rail carries no signal current, and the first of the two is measured at its terminals. bias_startup, with the same eleven units on vgm all self-biased, ramps vdd from 0 V in 1 ns and in 1 us and gives the time from the start of the ramp until vgm stays within 1 percent of its value at 5 us.
 
 Results
 -------
 
-From the same run (extracted netlists, SIGNOFF OPEN with every bias row met). The supply current is that of the bias with its eighteen loads, and ioffset is the current that the bias sinks on that output.
+From the sign-off run of the tree of the integrator's rebuilt network (``make all``, 2026-12-22 15:08 UTC, extracted netlists, SIGNOFF OPEN with every bias row met). The supply current is that of the bias with its eleven loads, and ioffset is the current that the bias sinks on that output.
 
 ==========  ============  ========  =========  ==============  ============  ===========  ===================  ===================
 corner      unit gm (uS)  vgm (V)   vtrip (V)  vdd - vgm (mV)  ioffset (uA)  supply (uA)  start-up, 1 ns (us)  start-up, 1 us (us)
 ==========  ============  ========  =========  ==============  ============  ===========  ===================  ===================
-typical     880           1.354     0.639      446             28.5          624          0.34                 1.12
-slow_hot    776           1.196     0.615      424             29.7          658          0.52                 1.35
-slow_cold   659           1.600     0.701      20              121.8         614          0.26                 1.11
-fast_cold   1033          1.435     0.655      545             28.1          608          0.38                 1.09
-fast_hot    928           1.004     0.557      976             37.3          838          0.17                 1.04
+typical     880           1.354     0.639      446             28.5          438          0.16                 1.18
+slow_hot    776           1.197     0.615      424             29.7          461          0.59                 1.44
+slow_cold   659           1.600     0.701      20              121.8         505          0.28                 1.14
+fast_cold   1033          1.435     0.655      545             28.1          428          0.35                 0.90
+fast_hot    928           1.004     0.557      976             37.3          587          0.26                 1.10
 ==========  ============  ========  =========  ==============  ============  ===========  ===================  ===================
 
-At slow_cold vgm sits 20 mV below vdd. vtrip equals the trip voltage of a loaded unit to within numerical noise at every corner, because the replica and the unit are the same extracted cell on the same rail; mismatch is what separates them. With the 1 us ramp the start-up time is mostly the ramp itself. The bias_op figures of the extraction equal those of the schematic to the printed precision, because the extraction adds capacitance and no resistance.
+With eighteen loads (the sign-off run of 2026-12-21) the unit gm, vtrip and ioffset were the same to the printed precision and vgm within 1 mV, and the supply was 608 uA to 838 uA, because each of the seven source units removed carried its share of the reference current. At slow_cold vgm sits 20 mV below vdd, inside the 30 mV of design_bias_pinned. vtrip equals the trip voltage of a loaded unit to within numerical noise at every corner, because the replica and the unit are the same extracted cell on the same rail; mismatch is what separates them. With the 1 us ramp the start-up time is mostly the ramp itself. The bias_op figures of the extraction equal those of the schematic to the printed precision, because the extraction adds capacitance and no resistance.
 
 Mismatch
 --------

@@ -40,9 +40,8 @@ class Frame:
     late: float = 1.0
     # the hold edge: the hold switch's gate a tenth of vdd below its level at this time
     gate_level_at: float = 14.0
-    # the input that a core of the measured DC gain and UGF would integrate to this (V), which the core's large-signal
-    # leak brings to a held value of about 150 mV to 200 mV
-    leaky_target_v: float = 0.35
+    # the input that a core of the measured DC gain and UGF would integrate to this (V), the full scale
+    leaky_target_v: float = 0.2
 
 
 FRAME = Frame()

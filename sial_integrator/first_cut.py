@@ -15,11 +15,18 @@ CHARACTERISATION = Path("doc/gm_cell_characterisation.csv")
 PAIR_OFFSET = Path("studies/pair_offset.txt")
 BIAS_BENCH = Path("benches/bias_op.sp")
 BIAS_NETLISTS = ("cells/gm_cell.spice", "cells/bias.spice")
+UNIT_NETLIST = "cells/gm_cell.spice"
 SIZES = Path("sial_integrator/sizes.toml")
 CELLS = Path("sial_integrator/cells.toml")
 
 # budgets of the plan
-NETWORK_RATIO = 0.5
+# X1 keeps the four units a side that the multiplier's node and the offset trim are planned on
+X1_UNITS = 4
+# the self-connected inverters are a tenth of X1, where the cross-coupled inverters and trim pairs that cancel X1's
+# drain conductance outweigh them and their compression balances the self-connected expansion over the full-scale
+# swing (integrator.rst, linear range); two gm_net units a side
+NETWORK_RATIO = 0.1
+SELF_UNITS = 2
 NODE_CGG = 3.2  # X1 drain, network, trims, Miller part of X3 and X6, switches, over Cgg of X1
 NODE_WIRING = 10e-15
 LOAD = 50e-15
@@ -27,7 +34,8 @@ UGF_TYPICAL = 700e6
 UGF_COLD = 350e6
 UGF_FAST = 900e6
 TRIM_BITS = 5
-TRIM_REACH = 1.8
+# top of the trim in k, past the highest latch point of the k windows at r = 0.1 (2.8 at a gm/gds of 7.7)
+TRIM_REACH = 3.2
 STEP_FRACTION = 60
 MISMATCH_STEPS = 3
 WIDTH_GRID = 0.01
@@ -144,6 +152,9 @@ class Cut:
     mim_typical: float
     mim_side: float
     ugf: dict  # (corner, load): Hz
+    network_nfet: float  # um, the gm_net unit
+    network_pfet: float
+    ratio: float  # self-connected nfet width over X1's
     self_units: int
     cross_units: int
     k_fixed: float
@@ -168,35 +179,37 @@ def ceiling(point):
     return point.gm / (2 * math.pi * NODE_CGG * point.cgg)
 
 
-def size_x1(points, mim_per_corner, aims, cold="slow_cold", most=32):
-    """The fewest gm_cell units of X1, with a network of whole units, for which a MIM of at least the least side
-    puts the cold corner on the first aim that any X1 up to most units reaches.
-
-    Returns the units, the MIM's side and the aim met.
-    """
+def x1_mim(points, mim_per_corner, aims, units=X1_UNITS, cold="slow_cold"):
+    """The least MIM side that puts the cold corner on the first aim that an X1 of units reaches with at least the
+    generator's least side; returns the side and the aim met."""
     point = points[cold]
     for aim in aims:
-        for units in range(1, most + 1):
-            if not (units * NETWORK_RATIO).is_integer():
-                continue
-            mim = point.gm * units / (2 * math.pi * aim) - NODE_CGG * units * point.cgg - NODE_WIRING - LOAD
-            if mim > 0 and (side := mim_per_corner[cold].side(mim)) >= MIM_SIDE_MIN:
-                return units, side, aim
-    raise FirstCutError(f"no X1 up to {most} gm_cell units puts {cold} at {', '.join(f'{aim / 1e6:g}' for aim in aims)} MHz "
+        mim = point.gm * units / (2 * math.pi * aim) - NODE_CGG * units * point.cgg - NODE_WIRING - LOAD
+        if mim > 0 and (side := mim_per_corner[cold].side(mim)) >= MIM_SIDE_MIN:
+            return side, aim
+    raise FirstCutError(f"an X1 of {units} gm_cell units does not put {cold} at {', '.join(f'{aim / 1e6:g}' for aim in aims)} MHz "
                         f"with a MIM; its ceiling is {ceiling(point) / 1e6:.0f} MHz")
 
 
-def trim_step(gm_gds_values, k_fixed, self_width):
+def on_grid(width, grid=WIDTH_GRID):
+    """width rounded down to the grid; rounded first, so that a whole number of grid steps is not lost to the floor."""
+    return round(max(math.floor(round(width / grid, 6)), 0) * grid, 3)
+
+
+def trim_step(gm_gds_values, k_fixed, self_width, ratio=NETWORK_RATIO):
     """The trim step in k and the gm_trim nfet width (um) that gives it.
 
     The step moves G by at most gm1 / STEP_FRACTION at every gm/gds given, keeps TRIM_BITS bits from k_fixed
-    within TRIM_REACH, and is rounded down to a whole number of WIDTH_GRID in the nfet width.
+    within TRIM_REACH, and is rounded down to a whole number of WIDTH_GRID in the nfet width. A width under the
+    kit's least finger is raised to it, which is refused where that step would move G by more than gm1 / STEP_FRACTION.
     """
-    most = min([equations.k_step(value, NETWORK_RATIO, STEP_FRACTION) for value in gm_gds_values]
-               + [(TRIM_REACH - k_fixed) / (2 ** TRIM_BITS - 1)])
-    # round first, so that a width that is a whole number of grid steps is not lost to the floor
-    width = max(math.floor(round(most * self_width / WIDTH_GRID, 6)), 0) * WIDTH_GRID
-    width = round(width, 3)
+    fine = min(equations.k_step(value, ratio, STEP_FRACTION) for value in gm_gds_values)
+    width = on_grid(min(fine, (TRIM_REACH - k_fixed) / (2 ** TRIM_BITS - 1)) * self_width)
+    if width < sizes.MIN_FINGER_WIDTH - 1e-9:
+        width = sizes.MIN_FINGER_WIDTH
+        if width / self_width > fine + 1e-12:
+            raise FirstCutError(f"the kit's least trim unit of {width:g} um steps k by {width / self_width:.4f}, more than the "
+                                f"{fine:.4f} that moves G by gm1 / {STEP_FRACTION}")
     return width / self_width, width
 
 
@@ -205,51 +218,52 @@ def pfet_width(width, unit=None):
     return round(width * unit["pfet"].finger_width / unit["nfet"].finger_width, 3)
 
 
-def step_fraction(gm_gds_value, step):
+def step_fraction(gm_gds_value, step, ratio=NETWORK_RATIO):
     """The step in k as a fraction of gm1: it moves G by gm1 over the value returned."""
-    return equations.k_step(gm_gds_value, NETWORK_RATIO, 1) / step
+    return equations.k_step(gm_gds_value, ratio, 1) / step
 
 
 def cut(rows, corners, mim_per_corner, gain_db, least_ugf):
     points = operating_points(rows, corners)
-    units, side, aim = size_x1(points, mim_per_corner, (UGF_COLD, least_ugf * COLD_MARGIN))
+    units = X1_UNITS
+    side, aim = x1_mim(points, mim_per_corner, (UGF_COLD, least_ugf * COLD_MARGIN), units)
     mim_typical = mim_per_corner["typical"].capacitance(side)
     factors = {name: mim_per_corner[name].capacitance(side) for name in points}
     ugfs = {(name, load): ugf(point, units, factors[name], load) for name, point in points.items() for load in (0.0, LOAD)}
 
-    # network in whole units
+    # network of gm_net units, the self-connected ones a tenth of X1
     unit = sizes.gm_cell()
-    self_units = round(units * NETWORK_RATIO)
-    if self_units != units * NETWORK_RATIO:
-        raise FirstCutError(f"X1 of {units} units has no network of ratio {NETWORK_RATIO} in whole units")
-    self_width = self_units * unit["nfet"].fingers * unit["nfet"].finger_width
-    windows = {name: equations.k_window([point.gm_gds], NETWORK_RATIO, gain_db)[0] for name, point in points.items()}
+    x1_width = units * unit["nfet"].width
+    network_nfet = on_grid(NETWORK_RATIO * x1_width / SELF_UNITS)
+    if network_nfet < sizes.MIN_FINGER_WIDTH - 1e-9:
+        raise FirstCutError(f"the network unit's nfet of {network_nfet:g} um is below the kit's {sizes.MIN_FINGER_WIDTH} um")
+    self_width = SELF_UNITS * network_nfet
+    ratio = self_width / x1_width
+    windows = {name: equations.k_window([point.gm_gds], ratio, gain_db)[0] for name, point in points.items()}
     values = [point.gm_gds for point in points.values()]
     lowest = min(window.high for window in windows.values())
     highest = max(window.high for window in windows.values())
 
     # fixed pair and trim step
-    for cross_units in range(math.floor(lowest * self_units + 1e-9), 0, -1):
-        k_fixed = cross_units / self_units
-        step, trim_nfet = trim_step(values, k_fixed, self_width)
+    for cross_units in range(math.floor(lowest * SELF_UNITS + 1e-9), 0, -1):
+        k_fixed = cross_units / SELF_UNITS
+        step, trim_nfet = trim_step(values, k_fixed, self_width, ratio)
         if k_fixed <= lowest - MISMATCH_STEPS * step + 1e-12:
             break
     else:
         raise FirstCutError(f"no whole number of cross-coupled units stays {MISMATCH_STEPS} steps below the lowest latch point, "
                             f"k = {lowest:.3f}")
-    if trim_nfet < sizes.MIN_FINGER_WIDTH - 1e-9:
-        raise FirstCutError(f"the trim unit's nfet of {trim_nfet:g} um is below the kit's {sizes.MIN_FINGER_WIDTH} um")
     margin = MISMATCH_STEPS * step
     k_top = k_fixed + (2 ** TRIM_BITS - 1) * step
     if k_top < highest + margin - 1e-12:
         raise FirstCutError(f"the trim reaches k = {k_top:.3f}, short of the {highest + margin:.3f} that latches every corner "
                             f"with margin")
-    trim_pfet = pfet_width(trim_nfet, unit)
 
-    fractions = {name: step_fraction(point.gm_gds, step) for name, point in points.items()}
+    fractions = {name: step_fraction(point.gm_gds, step, ratio) for name, point in points.items()}
     gm1 = sizes.rail().gm_target * units
-    return Cut(unit["nfet"].fingers, units, mim_typical, side, ugfs, self_units, cross_units, k_fixed, step, k_top,
-               windows, margin, trim_nfet, trim_pfet, fractions, gm1, aim, ceiling(points["slow_cold"]))
+    return Cut(unit["nfet"].fingers, units, mim_typical, side, ugfs, network_nfet, pfet_width(network_nfet, unit), ratio,
+               SELF_UNITS, cross_units, k_fixed, step, k_top, windows, margin, trim_nfet, pfet_width(trim_nfet, unit),
+               fractions, gm1, aim, ceiling(points["slow_cold"]))
 
 
 SIGMA = re.compile(r"\bsigma\s+(\S+)\s+mV at the input of the pair\b")
@@ -337,12 +351,25 @@ def bias_nodesets(path=BIAS_BENCH):
     return lines
 
 
+def rail_units(result, trim_width, unit=None):
+    """The bias's rail source in gm_cell units: X1 and the network of both sides, the trim pairs at the mid code and
+    the vtrip replica, each counted by its nfet width."""
+    unit = sizes.gm_cell() if unit is None else unit
+    side = (result.x1_units * unit["nfet"].width + (result.self_units + result.cross_units) * result.network_nfet
+            + MID_CODE * trim_width) / unit["nfet"].width
+    return round(2 * side) + 1
+
+
 def core_tables(result, offset, width, side, table=None):
-    """The drawn table and the first cut's sizes of the core with a gm_trim nfet of width (um) and a MIM of side."""
+    """The drawn table and the first cut's sizes of the core with a gm_trim nfet of width (um) and a MIM of side, and
+    the network unit and rail source of the cut."""
     table = copy.deepcopy(sizes.load() if table is None else table)
     unit = sizes.gm_cell(table)
     table["gm_trim"]["nfet"]["finger_width"] = width
     table["gm_trim"]["pfet"]["finger_width"] = pfet_width(width, unit)
+    table["gm_net"]["nfet"]["finger_width"] = result.network_nfet
+    table["gm_net"]["pfet"]["finger_width"] = result.network_pfet
+    table["bias"]["rail_units"] = rail_units(result, width, unit)
     cut = {"integrator": {"x1_units": result.x1_units, "self_units": result.self_units, "cross_units": result.cross_units,
                           "trim_bits": TRIM_BITS, "mim_side": side,
                           "offset": {"bits": OFFSET_BITS, "pfet_reference_fingers": offset.pfet_fingers,
@@ -409,11 +436,12 @@ def core_deck(corner, table, cut, nodesets):
     for code in CODES:
         alters = [f"alter vtrim{bit} dc = {corner.vdd if code >> bit & 1 else 0:g}" for bit in range(size.trim_bits)]
         measures.append(CORE_CODE.format(code=code, alters="\n".join(alters), gain=GAIN_FREQUENCY, node=NODE_FREQUENCY))
-    cells = schematic.inverter("gm_trim", table) + schematic.integrator(table, cut, hold=False)
+    cells = (schematic.inverter("gm_trim", table) + schematic.inverter("gm_net", table) + schematic.bias(table)
+             + schematic.integrator(table, cut, hold=False))
     body = CORE_BENCH.format(cells=cells, ports=ports, sources="\n".join(sources), nodesets="\n".join(nodesets),
                              nodeset=NODESET_V, inductor=SYMMETRIC_INDUCTOR, measures="\n".join(measures))
     return decks.render("bench.j2", corner, title="integrator core, output conductance, gm1 and node", params={},
-                        netlists=[Path(name).resolve() for name in BIAS_NETLISTS], bench=body)
+                        netlists=[Path(UNIT_NETLIST).resolve()], bench=body)
 
 
 @dataclass(frozen=True)
@@ -571,22 +599,36 @@ def measure(result, offset, corners, mim_per_corner, folder, workers=None, passe
                         + ", ".join(f"{one.width:g} um and {one.side:.2f} um" for one in done) + f", then {width:g} um and {side:.2f} um")
 
 
-TRIM_WIDTH = re.compile(r"^(\[gm_trim\.(nfet|pfet)\]\n(?:[^\[\n].*\n|\n)*?finger_width\s*=\s*)[^\s#]+", re.M)
+FINGER_WIDTH = r"^(\[{cell}\.{device}\]\n(?:[^\[\n].*\n|\n)*?finger_width\s*=\s*)[^\s#]+"
+RAIL_UNITS = re.compile(r"^(\[bias\]\n(?:[^\[\n].*\n|\n)*?rail_units\s*=\s*)[^\s#]+", re.M)
 
 
-def cells_text(text, nfet, pfet):
-    """The drawn table's text with new gm_trim finger widths and nothing else changed."""
-    widths = {"nfet": nfet, "pfet": pfet}
-    found, count = TRIM_WIDTH.subn(lambda match: f"{match[1]}{float(widths[match[2]])!r}", text)
-    if count != 2:
-        raise FirstCutError(f"the drawn table has {count} gm_trim finger widths, not two")
-    before, after = sizes.load(text), sizes.load(found)
-    expected = copy.deepcopy(before)
-    for device, width in widths.items():
-        expected["gm_trim"][device]["finger_width"] = width
-    if after != expected:
-        raise FirstCutError("rewriting the gm_trim widths would change more of the drawn table")
+def cells_text(text, widths, rail):
+    """The drawn table's text with new finger widths, {(cell, device): um}, and bias rail units, and nothing else changed."""
+    found = text
+    for (cell, device), width in widths.items():
+        pattern = re.compile(FINGER_WIDTH.format(cell=re.escape(cell), device=re.escape(device)), re.M)
+        found, count = pattern.subn(lambda match: f"{match[1]}{float(width)!r}", found)
+        if count != 1:
+            raise FirstCutError(f"the drawn table has {count} finger widths of {cell}.{device}, not one")
+    found, count = RAIL_UNITS.subn(lambda match: f"{match[1]}{rail}", found)
+    if count != 1:
+        raise FirstCutError(f"the drawn table has {count} rail_units of the bias, not one")
+    expected = copy.deepcopy(sizes.load(text))
+    for (cell, device), width in widths.items():
+        expected[cell][device]["finger_width"] = width
+    expected["bias"]["rail_units"] = rail
+    if sizes.load(found) != expected:
+        raise FirstCutError("rewriting the widths and rail units would change more of the drawn table")
     return found
+
+
+def drawn_changes(result, measured=None):
+    """The finger widths and rail units that the cut sets in the drawn table."""
+    width = measured.final.width if measured else result.trim_nfet
+    widths = {("gm_trim", "nfet"): width, ("gm_trim", "pfet"): pfet_width(width),
+              ("gm_net", "nfet"): result.network_nfet, ("gm_net", "pfet"): result.network_pfet}
+    return widths, rail_units(result, width)
 
 
 def sizes_text(result, offset, note, measured=None):
@@ -598,7 +640,9 @@ def sizes_text(result, offset, note, measured=None):
         f"unit_fingers = {result.unit_fingers}",
         f"x1_fingers = {result.x1_fingers}",
         f"x1_units = {result.x1_units}",
-        f"network_ratio = {NETWORK_RATIO:g}",
+        f"network_ratio = {result.ratio:g}",
+        f"network_unit_nfet_width = {result.network_nfet:g}",
+        f"network_unit_pfet_width = {result.network_pfet:g}",
         f"self_units = {result.self_units}",
         f"cross_units = {result.cross_units}",
         f"k_fixed = {result.k_fixed:.4f}",
@@ -607,6 +651,7 @@ def sizes_text(result, offset, note, measured=None):
         f"trim_unit_nfet_width = {width:g}",
         f"trim_unit_pfet_width = {pfet_width(width):g}",
         f"mim_side = {side:.2f}",
+        f"rail_units = {rail_units(result, width)}",
         "",
         "[integrator.offset]",
         f"bits = {OFFSET_BITS}",
@@ -679,7 +724,8 @@ def summary(result, offset):
     text = table(["corner", "load (fF)", "UGF (MHz)"], rows)
     text += (f"\n\nX1 {result.x1_units} gm_cell units ({result.x1_fingers} fingers) a side, regulated gm1 "
              f"{result.gm1_regulated * 1e6:.0f} uS; MIM {result.mim_typical * 1e15:.1f} fF typical, {result.mim_side:.2f} um square\n"
-             f"network: self {result.self_units} units, cross {result.cross_units} units (k = {result.k_fixed:.3f}), "
+             f"network: gm_net {result.network_nfet:g}/{result.network_pfet:g} um, self {result.self_units} units "
+             f"(r = {result.ratio:.3f}), cross {result.cross_units} units (k = {result.k_fixed:.3f}), "
              f"trim step {result.k_step:.4f} in k, {TRIM_BITS} bits to k = {result.k_top:.3f}, "
              f"gm_trim {result.trim_nfet:g}/{result.trim_pfet:g} um\n"
              f"slow_cold aimed at {result.cold_aim / 1e6:.0f} MHz (budget {UGF_COLD / 1e6:.0f} MHz; "

@@ -141,11 +141,11 @@ def integrator(table=None, cut=None, hold=True):
         "* X1: each input drives its own side of the core, so the differential gain is -gm1 / G",
         *(f"X1P{n} in_p {core_p} vgm vss gm_cell" for n in range(1, size.x1_units + 1)),
         *(f"X1N{n} in_n {core_n} vgm vss gm_cell" for n in range(1, size.x1_units + 1)),
-        "* network: X5 and X4 self-connected, X6 and X3 cross-coupled (the fixed part of k)",
-        *(f"X5_{n} {core_p} {core_p} vgm vss gm_cell" for n in range(1, size.self_units + 1)),
-        *(f"X4_{n} {core_n} {core_n} vgm vss gm_cell" for n in range(1, size.self_units + 1)),
-        *(f"X6_{n} {core_n} {core_p} vgm vss gm_cell" for n in range(1, size.cross_units + 1)),
-        *(f"X3_{n} {core_p} {core_n} vgm vss gm_cell" for n in range(1, size.cross_units + 1)),
+        "* network of gm_net units: X5 and X4 self-connected, X6 and X3 cross-coupled (the fixed part of k)",
+        *(f"X5_{n} {core_p} {core_p} vgm vss gm_net" for n in range(1, size.self_units + 1)),
+        *(f"X4_{n} {core_n} {core_n} vgm vss gm_net" for n in range(1, size.self_units + 1)),
+        *(f"X6_{n} {core_n} {core_p} vgm vss gm_net" for n in range(1, size.cross_units + 1)),
+        *(f"X3_{n} {core_p} {core_n} vgm vss gm_net" for n in range(1, size.cross_units + 1)),
     ]
 
     # each bit shares one header and one footer between its two sides, so that its differential current

@@ -215,8 +215,7 @@ def integrator(table=None, cut=None):
         raise SizeError(f"integrator has unknown keys {', '.join(sorted(extra))}")
     counts = {key: _count(f"integrator.{key}", core.get(key), least) for key, least in CORE_COUNTS.items()}
     offset = {key: _count(f"integrator.offset.{key}", core["offset"].get(key), least) for key, least in OFFSET_COUNTS.items()}
-    if counts["self_units"] * 2 != counts["x1_units"]:
-        raise SizeError(f"the self-connected inverters ({counts['self_units']} units) are not half of X1 ({counts['x1_units']} units)")
+    inverter("gm_net", table)
     fets = groups("integrator", entry, INTEGRATOR_DEVICES)
     return Integrator(counts["x1_units"], counts["self_units"], counts["cross_units"], counts["trim_bits"], offset["bits"],
                       offset["pfet_reference_fingers"], offset["nfet_reference_fingers"],

@@ -77,7 +77,7 @@ FORMS = (TIED, OPEN_FOOTER)
 
 # netlist
 
-CORE_UNIT = re.compile(r"^(X(?:1[PN]|[3-6]_)\d+ \S+ \S+) vgm vss gm_cell$")
+CORE_UNIT = re.compile(r"^(X(?:1[PN]|[3-6]_)\d+ \S+ \S+) vgm vss (gm_cell|gm_net)$")
 TRIM_UNIT = re.compile(r"^(XT\d+[PN]\d+ \S+ \S+ tv\d+ tg\d+) gm_trim$")
 TRIM_HEADER = re.compile(r"^(XMTH\d+_\d+ tv\d+ tn\d+) vgm vgm (.*)$")
 TRIM_FOOTER = re.compile(r"^(XMTF\d+_\d+ tg\d+ trim\d+) vss vss (.*)$")
@@ -115,7 +115,7 @@ def rail_switched(text, form, size):
         if line.startswith(".subckt integrator "):
             lines.append(line.replace(".subckt integrator ", ".subckt integrator_rail ") + " " + " ".join(CLOCKS))
         elif match := CORE_UNIT.match(line):
-            lines.append(f"{match[1]} vgc vsc vgm vss gm_cell_switched")
+            lines.append(f"{match[1]} vgc vsc vgm vss {match[2]}_switched")
             counts["core"] += 1
         elif match := TRIM_UNIT.match(line):
             lines.append(f"{match[1]} vgm vss gm_trim_switched")
@@ -147,7 +147,8 @@ def rail_switched(text, form, size):
         raise StudyError(f"the integrator's text did not take the edits: {', '.join(wrong)}")
     if lines[-1] != ".ends integrator_rail":
         raise StudyError("the integrator's text does not end with .ends integrator")
-    return "\n".join([*switched_inverter("gm_cell"), *switched_inverter("gm_trim"), *lines, ""])
+    cells = [line for name in ("gm_cell", "gm_net", "gm_trim") for line in switched_inverter(name)]
+    return "\n".join([*cells, *lines, ""])
 
 
 def additions(form, size, bits):
@@ -162,7 +163,8 @@ def additions(form, size, bits):
         "* dummy bank",
         *fingers("MDH", "dvg", "dummy_n", "vgm", "vgm", PFET, form.header),
         *fingers("MDF", "dvs", "dummy", "vss", "vss", NFET, form.footer),
-        *(f"XD{n} dout dout dvg dvs vgm vss gm_cell_switched" for n in range(1, core_units(size) + 1)),
+        *(f"XD{n} dout dout dvg dvs vgm vss gm_cell_switched" for n in range(1, 2 * size.x1_units + 1)),
+        *(f"XDN{n} dout dout dvg dvs vgm vss gm_net_switched" for n in range(1, 2 * (size.self_units + size.cross_units) + 1)),
     ]
     for bit in range(size.trim_bits):
         units = 2 ** bit

@@ -9,12 +9,13 @@ from pathlib import Path
 
 from integrator_mismatch import FOLDER, StudyError, read_sample, read_samples, summary
 from sial_integrator import benches, calibration, decks, runner, sizes
+from sial_integrator.variants import CELLS
 
 PROCESSES = (decks.Corner("tt", "tt", 1.8, 27), decks.Corner("ss", "ss", 1.62, 27, "high", "high"),
              decks.Corner("ff", "ff", 1.98, 27, "low", "low"))
 CALIBRATED = 27
 TEMPERATURES = (-40, -20, 0, 27, 50, 75, 100, 125)
-NETLISTS = ("cells/gm_cell.spice", "cells/gm_trim.spice", "cells/bias.spice", "cells/integrator.spice")
+NETLISTS = (*(f"cells/{cell}.spice" for cell in CELLS), "cells/integrator.spice")
 GAIN_DB = 26
 MARGIN = 2
 

@@ -8,8 +8,9 @@ import time
 from pathlib import Path
 
 from sial_integrator import benches, calibration, decks, runner, sizes
+from sial_integrator.variants import CELLS
 
-NETLISTS = ("cells/gm_cell.spice", "cells/gm_trim.spice", "cells/bias.spice", "cells/integrator.spice")
+NETLISTS = (*(f"cells/{cell}.spice" for cell in CELLS), "cells/integrator.spice")
 REPEATS = 5
 CI_TRANSIENT_S = 2.0
 ANALYSIS = re.compile(r"^(op|tran|ac)\b")

@@ -44,9 +44,10 @@ def test_ugf_hand_value():
     assert first_cut.ugf(point, 2.0, 10e-15, 50e-15) == pytest.approx(1760e-6 / (2 * math.pi * 326e-15))
 
 
-UNIT = sizes.gm_cell()["nfet"].fingers
 AIMS = (first_cut.UGF_COLD, 315e6)
-SELF_WIDTH = 2 * UNIT * sizes.gm_cell()["nfet"].finger_width
+X1 = first_cut.X1_UNITS
+# the committed network: two self-connected gm_net units of 3.2 um a side
+SELF_WIDTH = 6.4
 
 
 def points_with(cold_gm):
@@ -59,72 +60,81 @@ def cold_gm_for(units, side, aim=first_cut.UGF_COLD):
     return 2 * math.pi * aim * node / units
 
 
-@pytest.mark.parametrize("nudge, units", [(1.001, 4), (0.999, 6)])
-def test_x1_just_past_the_least_mim(nudge, units):
-    # 5 units just pass at 0.999 but have no network of whole units
-    gm = cold_gm_for(4, first_cut.MIM_SIDE_MIN) * nudge
-    assert first_cut.size_x1(points_with(gm), FLAT, AIMS)[:1] == (units,)
+@pytest.mark.parametrize("nudge, aim", [(1.001, first_cut.UGF_COLD), (0.999, 315e6)])
+def test_mim_just_past_the_least_side(nudge, aim):
+    # just under, the first aim needs a MIM below the generator's least side, so the cold corner falls back
+    gm = cold_gm_for(X1, first_cut.MIM_SIDE_MIN) * nudge
+    side, found = first_cut.x1_mim(points_with(gm), FLAT, AIMS)
+    assert found == aim and side >= first_cut.MIM_SIDE_MIN
 
 
-def test_network_just_not_whole_units_is_stepped_over():
-    gm = cold_gm_for(3, first_cut.MIM_SIDE_MIN) * 1.001
-    units, side, aim = first_cut.size_x1(points_with(gm), FLAT, AIMS)
-    assert units == 4 and aim == first_cut.UGF_COLD and side > first_cut.MIM_SIDE_MIN
+def test_x1_mim_puts_the_cold_corner_on_the_aim():
+    # 4 units on 12 um: 3.2 x 4 x 40 + 10 + 50 + 288 + 9.12 = 869.12 fF
+    gm = cold_gm_for(X1, 12.0)
+    side, aim = first_cut.x1_mim(points_with(gm), FLAT, AIMS)
+    assert side == pytest.approx(12.0) and aim == first_cut.UGF_COLD
+    assert first_cut.ugf(points_with(gm)["slow_cold"], X1, FLAT["slow_cold"].capacitance(side), first_cut.LOAD) == pytest.approx(aim)
 
 
-def test_x1_falls_back_to_the_second_aim():
-    # a cold gm whose ceiling, gm / (2 pi 3.2 Cgg), is 1 % under 350 MHz: the budget is out of reach, 315 MHz is not
-    gm = first_cut.UGF_COLD * 0.99 * 2 * math.pi * first_cut.NODE_CGG * 40e-15
-    units, side, aim = first_cut.size_x1(points_with(gm), FLAT, AIMS)
-    assert aim == 315e6 and side >= first_cut.MIM_SIDE_MIN and units % 2 == 0
+def test_x1_mim_out_of_reach_fails():
+    with pytest.raises(first_cut.FirstCutError, match="an X1 of 4 gm_cell units does not put slow_cold.*ceiling is"):
+        first_cut.x1_mim(points_with(50e-6), FLAT, AIMS)
 
 
-def test_x1_out_of_reach_fails():
-    with pytest.raises(first_cut.FirstCutError, match="no X1 up to 32 gm_cell units.*ceiling is"):
-        first_cut.size_x1(points_with(50e-6), FLAT, AIMS)
-
-
-def gm_gds_for(width, self_width=SELF_WIDTH):
+def gm_gds_for(width, self_width, ratio):
     # the gm/gds at which a step of gm1 / 60 is this nfet width: 1 / (60 r (1 - 1 / g)) = width / self_width
-    return 1 / (1 - self_width / (first_cut.STEP_FRACTION * first_cut.NETWORK_RATIO * width))
+    return 1 / (1 - self_width / (first_cut.STEP_FRACTION * ratio * width))
 
 
-@pytest.mark.parametrize("values", [[10.0, gm_gds_for(1.10 * (1 - 1e-4))], [gm_gds_for(1.10 * (1 - 1e-4)), 10.0]])
+@pytest.mark.parametrize("values", [[10.0, gm_gds_for(1.10 * (1 - 1e-4), 32.0, 0.5)],
+                                    [gm_gds_for(1.10 * (1 - 1e-4), 32.0, 0.5), 10.0]])
 def test_trim_step_just_past_gm1_over_60_is_refused(values):
-    # k = 0.5 leaves the range loose, (1.8 - 0.5) / 31 = 0.0419 in k, 1.34 um; the second corner binds just under 1.10 um
-    step, width = first_cut.trim_step(values, 0.5, SELF_WIDTH)
-    assert width == pytest.approx(1.09) and step == pytest.approx(1.09 / SELF_WIDTH)
-    assert min(first_cut.step_fraction(value, step) for value in values) >= first_cut.STEP_FRACTION
-    assert min(first_cut.step_fraction(value, 1.10 / SELF_WIDTH) for value in values) < first_cut.STEP_FRACTION
+    # at r = 0.5 and k = 0.5 the range allows (3.2 - 0.5) / 31 = 0.0871 in k, 2.79 um; the second corner binds just under 1.10 um
+    step, width = first_cut.trim_step(values, 0.5, 32.0, 0.5)
+    assert width == pytest.approx(1.09) and step == pytest.approx(1.09 / 32.0)
+    assert min(first_cut.step_fraction(value, step, 0.5) for value in values) >= first_cut.STEP_FRACTION
+    assert min(first_cut.step_fraction(value, 1.10 / 32.0, 0.5) for value in values) < first_cut.STEP_FRACTION
 
 
 def test_trim_step_on_the_grid_is_kept():
-    step, width = first_cut.trim_step([gm_gds_for(1.10)], 0.5, SELF_WIDTH)
+    step, width = first_cut.trim_step([gm_gds_for(1.10, 32.0, 0.5)], 0.5, 32.0, 0.5)
     assert width == pytest.approx(1.10)
 
 
-@pytest.mark.parametrize("k_fixed, width, k_top", [(1.0, 0.82, 1.0 + 31 * 0.82 / 32), (1.025, 0.80, 1.8)])
+@pytest.mark.parametrize("k_fixed, width, k_top", [(1.0, 0.45, 1.0 + 31 * 0.45 / SELF_WIDTH), (1.2, 0.42, 1.2 + 31 * 0.42 / SELF_WIDTH)])
 def test_trim_step_range_limit(k_fixed, width, k_top):
-    # gm/gds of 10 allows 1 / 27 in k, 1.18 um; the range allows (1.8 - k) / 31, 0.8258 um at k = 1.0 and 0.80 um at 1.025
-    step, found = first_cut.trim_step([10.0], k_fixed, 32.0)
+    # at r = 0.1 a step of gm1 / 60 is at least 1 / 6 in k, so the range binds: (3.2 - 1.0) / 31 of 6.4 um is 0.454 um;
+    # from k = 1.2 it is 0.413 um, which the kit's least finger raises to 0.42 um, past the reach
+    step, found = first_cut.trim_step([10.0], k_fixed, SELF_WIDTH)
     assert found == pytest.approx(width)
     assert k_fixed + (2 ** first_cut.TRIM_BITS - 1) * step == pytest.approx(k_top)
-    assert k_fixed + (2 ** first_cut.TRIM_BITS - 1) * step <= first_cut.TRIM_REACH + 1e-12
 
 
-def test_step_fraction_hand_value():
-    # gm/gds 10, r = 0.5: a step of 0.02 in k moves G by 0.5 x 0.9 x 0.02 = gm1 / 111.1
-    assert first_cut.step_fraction(10.0, 0.02) == pytest.approx(1 / 0.009)
+@pytest.mark.parametrize("nudge, refused", [(1 - 1e-4, True), (1 + 1e-4, False)])
+def test_trim_step_at_the_kit_least_just_past_gm1_over_60(nudge, refused):
+    # gm/gds 10 at r = 0.1: gm1 / 60 is 1 / 5.4 = 0.1852 in k, which 0.42 um is on a self-connected width of 2.268 um
+    self_width = 0.42 * 5.4 * nudge
+    if refused:
+        with pytest.raises(first_cut.FirstCutError, match="least trim unit of 0.42 um steps k by 0.1852"):
+            first_cut.trim_step([10.0], 0.5, self_width)
+    else:
+        assert first_cut.trim_step([10.0], 0.5, self_width)[1] == sizes.MIN_FINGER_WIDTH
+
+
+@pytest.mark.parametrize("ratio, fraction", [(0.5, 1 / 0.009), (0.1, 1 / 0.0018)])
+def test_step_fraction_hand_value(ratio, fraction):
+    # gm/gds 10: a step of 0.02 in k moves G by r x 0.9 x 0.02, gm1 / 111.1 at r = 0.5 and gm1 / 555.6 at r = 0.1
+    assert first_cut.step_fraction(10.0, 0.02, ratio) == pytest.approx(fraction)
 
 
 def test_cut_of_the_committed_table():
     result = first_cut.cut(ROWS, CORNERS, FLAT, 26.0, 300e6)
-    assert (result.x1_units, result.x1_fingers, result.self_units, result.cross_units) == (4, 8, 2, 2)
-    assert result.k_fixed == 1.0
-    assert (result.trim_nfet, result.trim_pfet) == (0.82, 1.64)
+    assert (result.x1_units, result.x1_fingers, result.self_units, result.cross_units) == (4, 8, 2, 3)
+    assert (result.network_nfet, result.network_pfet, result.ratio) == (3.2, 6.4, pytest.approx(0.1))
+    assert result.k_fixed == 1.5
+    assert (result.trim_nfet, result.trim_pfet) == (0.42, 0.84)
     assert result.ugf[("slow_cold", first_cut.LOAD)] >= first_cut.UGF_COLD * 0.999
     assert result.k_top >= max(window.high for window in result.windows.values()) + result.margin
-    assert result.k_top <= first_cut.TRIM_REACH
     assert result.k_fixed <= min(window.high for window in result.windows.values()) - result.margin
     assert min(result.step_fractions.values()) >= first_cut.STEP_FRACTION
 
@@ -136,11 +146,19 @@ def test_cut_takes_the_worst_corner_in_either_order():
 
 
 def test_fixed_pair_steps_down_for_its_margin():
-    # gm/gds of 100 everywhere latches at k = 103 / 99 = 1.04, too close to k = 1.0 for three steps of 0.0256
+    # gm/gds of 100 everywhere latches at k = 1.121, too close to k = 1.0 for three steps of 0.0656; one unit, k = 0.5,
+    # leaves (3.2 - 0.5) / 31 of 6.4 um, 0.55 um
     rows = [dataclasses.replace(row, target_gm_gds=100.0, pinned_gm_gds=100.0) for row in ROWS]
     result = first_cut.cut(rows, CORNERS, FLAT, 26.0, 300e6)
     assert (result.cross_units, result.k_fixed) == (1, 0.5)
-    assert result.trim_nfet == pytest.approx(1.07)
+    assert result.trim_nfet == pytest.approx(0.55)
+
+
+def test_network_unit_below_the_kit_fails(monkeypatch):
+    # a hundredth of X1's 64 um over two units is 0.32 um
+    monkeypatch.setattr(first_cut, "NETWORK_RATIO", 0.01)
+    with pytest.raises(first_cut.FirstCutError, match="network unit's nfet of 0.32 um is below the kit's 0.42 um"):
+        first_cut.cut(ROWS, CORNERS, FLAT, 26.0, 300e6)
 
 
 def test_missing_corner_row_fails():
@@ -152,13 +170,6 @@ def test_missing_corner_row_fails():
 def test_low_gm_gds_that_no_trim_covers_fails():
     rows = [dataclasses.replace(row, target_gm_gds=3.0) if row.corner == "fast_hot" else row for row in ROWS]
     with pytest.raises(first_cut.FirstCutError, match="the trim reaches"):
-        first_cut.cut(rows, CORNERS, FLAT, 26.0, 300e6)
-
-
-def test_trim_unit_below_the_kit_fails():
-    # gm/gds of 7.6 everywhere puts k_fixed at 1.5, and (1.8 - 1.5) / 31 of 32 um is 0.30 um
-    rows = [dataclasses.replace(row, target_gm_gds=7.6, pinned_gm_gds=7.6) for row in ROWS]
-    with pytest.raises(first_cut.FirstCutError, match="0.3 um is below the kit's 0.42 um"):
         first_cut.cut(rows, CORNERS, FLAT, 26.0, 300e6)
 
 
@@ -209,8 +220,9 @@ def test_ioffset_of_the_bias(tmp_path):
     assert first_cut.ioffset(tmp_path) == pytest.approx(29e-6, rel=0.1)
 
 
-INTEGRATOR_KEYS = ["unit_fingers", "x1_fingers", "x1_units", "network_ratio", "self_units", "cross_units", "k_fixed", "trim_bits",
-                   "trim_step", "trim_unit_nfet_width", "trim_unit_pfet_width", "mim_side"]
+INTEGRATOR_KEYS = ["unit_fingers", "x1_fingers", "x1_units", "network_ratio", "network_unit_nfet_width", "network_unit_pfet_width",
+                   "self_units", "cross_units", "k_fixed", "trim_bits", "trim_step", "trim_unit_nfet_width",
+                   "trim_unit_pfet_width", "mim_side", "rail_units"]
 OFFSET_KEYS = ["bits", "sigma_pair_mv", "three_sigma_ua", "step_most_ua", "ioffset_ua", "pfet_reference_fingers",
                "nfet_reference_fingers", "step_ua"]
 
@@ -236,7 +248,8 @@ def committed():
 def test_committed_sizes_read():
     assert (ROOT / "sial_integrator" / "sizes.toml").read_text().startswith("# generated by sial-integrator first-cut")
     integrator = committed()
-    assert integrator["self_units"] * 2 == integrator["x1_units"]
+    assert (integrator["self_units"] * integrator["network_unit_nfet_width"]
+            == pytest.approx(integrator["network_ratio"] * integrator["x1_units"] * sizes.gm_cell()["nfet"].width))
     assert integrator["x1_units"] * integrator["unit_fingers"] == integrator["x1_fingers"]
     assert (integrator["trim_bits"], integrator["offset"]["bits"]) == (first_cut.TRIM_BITS, first_cut.OFFSET_BITS)
     offset = integrator["offset"]
@@ -249,6 +262,20 @@ def test_gm_trim_cell_is_the_committed_trim_unit():
     assert cell["pfet"].finger_width == integrator["trim_unit_pfet_width"]
     assert (cell["nfet"].fingers, cell["pfet"].fingers) == (1, 1)
     assert cell["nfet"].length == cell["pfet"].length == sizes.gm_cell()["nfet"].length
+
+
+def test_gm_net_cell_is_the_committed_network_unit():
+    integrator, cell = committed(), sizes.inverter("gm_net")
+    assert cell["nfet"].finger_width == integrator["network_unit_nfet_width"]
+    assert cell["pfet"].finger_width == integrator["network_unit_pfet_width"]
+    assert (cell["nfet"].fingers, cell["pfet"].fingers) == (1, 1)
+    assert cell["nfet"].length == cell["pfet"].length == sizes.gm_cell()["nfet"].length
+
+
+def test_bias_rail_is_the_committed_rail_units():
+    # X1 64 um, network 5 x 3.2 um and 16 trim units of 0.42 um a side: 87.36 um, 5.46 units; 2 x 5.46 + 1 = 11.92
+    assert committed()["rail_units"] == sizes.load()["bias"]["rail_units"] == 12
+    assert first_cut.rail_units(first_cut.cut(ROWS, CORNERS, FLAT, 26.0, 300e6), 0.42) == 12
 
 
 @pytest.mark.parametrize("low, high, count", [(300e6, 1200e6, 0), (351e6, 1200e6, 1)])
@@ -393,13 +420,16 @@ OFFSET = first_cut.offset_trim(4, 2e-3, 30e-6, gm_unit=880e-6)
 
 
 def fake_passes(monkeypatch, widths):
-    # each pass latches typical at 28 x the next width over its own, and holds fast_cold at 900 MHz with 10 um
+    # each pass latches typical at 26 x the next width over its own, and holds fast_cold at 900 MHz with 10 um; fast_cold's
+    # and slow_cold latch at code 10, and their steps of 10 uS stay under gm1 / 60 when a pass scales them by 2.4
     calls = []
 
     def one(result, offset, corners, mim_per_corner, width, side, folder, number, workers=None):
         calls.append((width, side))
         latch = MOST * widths[min(number, len(widths) - 1)] / width * (1 - 1e-6)
-        cores = (core("typical", "tt", step=1000e-6 / latch), core("fast_cold", gm1=gm1_at_fast(10.0) * 0.9999), COLD_CORE)
+        cores = (core("typical", "tt", step=1000e-6 / latch),
+                 core("fast_cold", g_zero=100e-6, step=10e-6, gm1=gm1_at_fast(10.0) * 0.9999),
+                 core("slow_cold", "ss", 100e-6, 10e-6, 2600e-6, 450e-15))
         return first_cut.Pass(width, side, cores, 1.0)
 
     monkeypatch.setattr(first_cut, "core_pass", one)
@@ -409,7 +439,7 @@ def fake_passes(monkeypatch, widths):
 def test_measure_reruns_until_the_sizes_come_back(monkeypatch):
     calls = fake_passes(monkeypatch, [None, 1.01, 1.11, 1.13, 1.13])
     measured = first_cut.measure(BUDGET, OFFSET, CORNERS, FLAT, "unused")
-    assert calls == [(0.82, BUDGET.mim_side), (1.01, 10.0), (1.11, 10.0), (1.13, 10.0)]
+    assert calls == [(BUDGET.trim_nfet, BUDGET.mim_side), (1.01, 10.0), (1.11, 10.0), (1.13, 10.0)]
     assert (measured.final.width, measured.final.side, len(measured.passes), measured.runs) == (1.13, 10.0, 4, 12)
 
 
@@ -427,6 +457,8 @@ def test_core_deck_drives_the_ports_in_order():
     assert f"xi {' '.join(ports)} integrator" in deck
     assert "XMN1 out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.13" in deck
     assert "XMP1 out in vgm vgm sky130_fd_pr__pfet_01v8 L=0.15 W=2.26" in deck
+    network = deck[deck.index(".subckt gm_net"):]
+    assert "W=3.2" in network[:network.index(".ends")] and "W=6.4" in network[:network.index(".ends")]
     assert "W=12.41 L=12.41" in deck
     assert ".nodeset v(out_p)=0.65 v(out_n)=0.65" in deck and ".nodeset v(xb.og)=0.75" in deck
     code16 = deck[deck.index("* code 16"):]
@@ -468,6 +500,16 @@ finger_width = 8.0
 fingers = 2
 length = 0.15
 
+[gm_net.nfet]
+finger_width = 8.0
+fingers = 1
+length = 0.15
+
+[gm_net.pfet]
+finger_width = 16.0
+fingers = 1
+length = 0.15
+
 # trim unit
 [gm_trim.nfet]
 finger_width = 0.82
@@ -478,24 +520,42 @@ length = 0.15
 fingers = 1
 finger_width = 1.64 # one finger
 length = 0.15
+
+[bias]
+rail_units = 19 # the core at mid code
 """
+WIDTHS = {("gm_trim", "nfet"): 1.13, ("gm_trim", "pfet"): 2.26, ("gm_net", "nfet"): 3.2, ("gm_net", "pfet"): 6.4}
 
 
-def test_cells_text_changes_only_the_trim_widths():
-    text = first_cut.cells_text(CELLS_TEXT, 1.13, 2.26)
-    assert text == CELLS_TEXT.replace("0.82", "1.13").replace("1.64", "2.26")
-    assert first_cut.cells_text(text, 1.0, 2.0).count("finger_width = 1.0\n") == 1
+def test_cells_text_changes_only_the_widths_and_rail():
+    text = first_cut.cells_text(CELLS_TEXT, WIDTHS, 12)
+    expected = (CELLS_TEXT.replace("0.82", "1.13").replace("1.64", "2.26").replace("rail_units = 19", "rail_units = 12")
+                .replace("finger_width = 8.0\nfingers = 1", "finger_width = 3.2\nfingers = 1")
+                .replace("finger_width = 16.0", "finger_width = 6.4"))
+    assert text == expected
+    assert first_cut.cells_text(text, {("gm_trim", "nfet"): 1.0}, 12).count("finger_width = 1.0\n") == 1
 
 
 def test_cells_text_of_the_committed_table_is_kept():
     text = (ROOT / "sial_integrator" / "cells.toml").read_text()
-    cell = sizes.inverter("gm_trim")
-    assert first_cut.cells_text(text, cell["nfet"].finger_width, cell["pfet"].finger_width) == text
+    widths = {(cell, device): sizes.inverter(cell)[device].finger_width for cell in ("gm_trim", "gm_net") for device in ("nfet", "pfet")}
+    assert first_cut.cells_text(text, widths, sizes.load()["bias"]["rail_units"]) == text
 
 
 def test_cells_text_without_a_trim_unit_fails():
-    with pytest.raises(first_cut.FirstCutError, match="1 gm_trim finger widths, not two"):
-        first_cut.cells_text(CELLS_TEXT.split("[gm_trim.pfet]")[0], 1.13, 2.26)
+    with pytest.raises(first_cut.FirstCutError, match="0 finger widths of gm_trim.pfet, not one"):
+        first_cut.cells_text(CELLS_TEXT.replace("[gm_trim.pfet]", "[gm_trim.pfet_drawn]"), WIDTHS, 12)
+
+
+def test_cells_text_without_rail_units_fails():
+    with pytest.raises(first_cut.FirstCutError, match="0 rail_units of the bias, not one"):
+        first_cut.cells_text(CELLS_TEXT.replace("rail_units = 19", "rail = 19"), WIDTHS, 12)
+
+
+def test_drawn_changes_of_the_budget():
+    widths, rail = first_cut.drawn_changes(BUDGET)
+    assert widths == {("gm_trim", "nfet"): 0.42, ("gm_trim", "pfet"): 0.84, ("gm_net", "nfet"): 3.2, ("gm_net", "pfet"): 6.4}
+    assert rail == 12
 
 
 def test_sizes_text_of_the_measured_pass():
@@ -505,8 +565,8 @@ def test_sizes_text_of_the_measured_pass():
                                   FLAT)
     integrator = tomllib.loads(first_cut.sizes_text(BUDGET, OFFSET, ["note"], measured))["integrator"]
     assert (integrator["trim_unit_nfet_width"], integrator["trim_unit_pfet_width"], integrator["mim_side"]) == (1.13, 2.26, 10.0)
-    assert integrator["trim_step"] == pytest.approx(1.13 / 32, abs=1e-4)
-    assert (integrator["expected"]["trim_unit_nfet_width"], integrator["expected"]["mim_side"]) == (0.82, round(BUDGET.mim_side, 2))
+    assert integrator["trim_step"] == pytest.approx(1.13 / SELF_WIDTH, abs=1e-4)
+    assert (integrator["expected"]["trim_unit_nfet_width"], integrator["expected"]["mim_side"]) == (0.42, round(BUDGET.mim_side, 2))
     figures = integrator["measured"]["fast_cold"]
     assert list(figures) == ["g_code0_us", f"g_code{MID}_us", "gm1_us", "gm1_code0_us", "node_ff", "node_code0_ff", "mim_ff",
                              "step_us", "step_fraction", "latch_code", "ugf_0ff_mhz", "ugf_50ff_mhz"]

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -120,10 +121,13 @@ def test_rail_switched_netlist():
     size = sizes.integrator()
     text = rail.rail_switched(schematic.integrator(hold=False), rail.TIED, size)
     lines = text.splitlines()
-    assert sum(line.endswith(" vgc vsc vgm vss gm_cell_switched") for line in lines) == 16
+    network = 2 * (size.self_units + size.cross_units)
+    assert sum(line.endswith(" vgc vsc vgm vss gm_cell_switched") for line in lines) == 2 * size.x1_units
+    assert sum(line.endswith(" vgc vsc vgm vss gm_net_switched") for line in lines) == network
     assert sum(line.startswith("XMH") for line in lines) == rail.TIED.header.fingers
-    assert sum(line.startswith("XD") and line.endswith("gm_cell_switched") for line in lines) == 16
-    assert not any(" vgm vss gm_cell" in line and line.endswith("gm_cell") for line in lines)
+    assert sum(line.startswith("XD") and line.endswith("gm_cell_switched") for line in lines) == 2 * size.x1_units
+    assert sum(line.startswith("XDN") and line.endswith("gm_net_switched") for line in lines) == network
+    assert not any(re.search(r" vgm vss gm_(cell|net)$", line) for line in lines)
     open_footer = rail.rail_switched(schematic.integrator(hold=False), rail.OPEN_FOOTER, size)
     assert not any(line.startswith(("XMSN", "XMSP")) for line in open_footer.splitlines())
 

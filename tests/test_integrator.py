@@ -7,7 +7,7 @@ import pytest
 from sial_integrator import benches, calibration, decks, runner, schematic, sizes
 
 ROOT = Path(__file__).parent.parent
-CELLS = [ROOT / "cells" / f"{cell}.spice" for cell in ("gm_cell", "gm_trim", "bias", "boot_switch", "clocks")]
+CELLS = [ROOT / "cells" / f"{cell}.spice" for cell in ("gm_cell", "gm_net", "gm_trim", "bias", "boot_switch", "clocks")]
 FAULT = ROOT / "tests" / "faults" / "double_negative_resistance.patch"
 FORCED = ROOT / "tests" / "cases" / "integrator_forced_offset.spice"
 
@@ -21,8 +21,8 @@ def test_core_is_unit_instances():
     found = lines()
     count = lambda pattern: sum(1 for line in found if re.match(pattern, line))
     assert count(r"X1P\d+ in_p core_p vgm vss gm_cell$") == count(r"X1N\d+ in_n core_n vgm vss gm_cell$") == size.x1_units
-    assert count(r"X5_\d+ core_p core_p vgm vss gm_cell$") == count(r"X4_\d+ core_n core_n vgm vss gm_cell$") == size.self_units
-    assert count(r"X6_\d+ core_n core_p vgm vss gm_cell$") == count(r"X3_\d+ core_p core_n vgm vss gm_cell$") == size.cross_units
+    assert count(r"X5_\d+ core_p core_p vgm vss gm_net$") == count(r"X4_\d+ core_n core_n vgm vss gm_net$") == size.self_units
+    assert count(r"X6_\d+ core_n core_p vgm vss gm_net$") == count(r"X3_\d+ core_p core_n vgm vss gm_net$") == size.cross_units
     for bit in range(size.trim_bits):
         assert count(rf"XT{bit}P\d+ core_n core_p tv{bit} tg{bit} gm_trim$") == 2 ** bit
         assert count(rf"XT{bit}N\d+ core_p core_n tv{bit} tg{bit} gm_trim$") == 2 ** bit
@@ -51,8 +51,8 @@ def test_fault_patch_doubles_the_fixed_pair(tmp_path):
     subprocess.run(["patch", "-s", "-p1", "-i", str(FAULT)], cwd=tmp_path, check=True)
     patched = (copy / "integrator.spice").read_text()
     cross = sizes.integrator().cross_units
-    assert len(re.findall(r"^X6_\d+ core_n core_p vgm vss gm_cell$", patched, re.M)) == 2 * cross
-    assert len(re.findall(r"^X3_\d+ core_p core_n vgm vss gm_cell$", patched, re.M)) == 2 * cross
+    assert len(re.findall(r"^X6_\d+ core_n core_p vgm vss gm_net$", patched, re.M)) == 2 * cross
+    assert len(re.findall(r"^X3_\d+ core_p core_n vgm vss gm_net$", patched, re.M)) == 2 * cross
 
 
 # design review runs on the schematic at the typical corner: the clean core, the core with a forced offset
