@@ -3,6 +3,8 @@ Design review
 
 The plan of the correlator was read for faults in ordinary operation, in limits and mode changes, and in its budgets, before any cell was drawn. Each case below gives the corner or condition that fails, how much it matters, the change made to the plan (or why none was made), and what covers it. A pending row in the last column means that the part is not built yet and the row stands in ``signoff/pending`` until it is.
 
+Rows DR19 to DR23 come from the plan's second review, made once the integrator stood at schematic level with its bias, calibration and hold switch. They name the issue that covers each.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 14 26 20
@@ -36,12 +38,12 @@ The plan of the correlator was read for faults in ordinary operation, in limits 
      - slow_cold, output at vtrip + 100 mV: the NMOS hold switch has about 0.9 V threshold with body effect against 0.83 V of drive, so the held value compresses by about 12 percent and the switch adds a pole near the UGF.
      - risks integrator_unity_gain; no row saw the compression
      - Bootstrapped gate drive for the hold and reset switches, or rail-switched inverters. Low-threshold devices are not used.
-     - integrator_hold on the schematic: the held value is 1.006 to 1.013 of the core's output (design_hold_transfer) and misses the band of the leaky integration (design_held_band, pending) because the core compresses by itself; with the hold gates driven at vdd, without the bootstrap, slow_cold gave 0.509 of the leaky integration against 0.503 with it (``studies/hold_linearity.txt``); integrator_unity_gain at slow_cold 514 MHz and 484 MHz with 50 fF on the schematic
+     - integrator_hold on the schematic: the held value is 1.001 to 1.005 of the core's output (design_hold_transfer) and 0.963 to 0.997 of the leaky integration at the 200 mV full scale (design_held_band) with the rebuilt network; on the core of commit eb5881e, with the hold gates driven at vdd without the bootstrap, slow_cold gave 0.509 of the leaky integration against 0.503 with it at 350 mV (``studies/hold_linearity.py`` of that commit); integrator_unity_gain at slow_cold 464 MHz and 440 MHz with 50 fF on the schematic
    * - DR6
      - fast corners: a droop window that starts 0.5 ns after the hold edge misses the 4 to 5 percent pedestal; a signed figure near zero can pass a lone maximum; hold-off to clamp-on had no dead time, and 10 ps of overlap loses a third of the held value at ff.
      - risks hold_droop passing for the wrong reason
      - Droop is measured from the hold edge as a magnitude and the pedestal is printed. Every edge between hold, clamp and reset has at least 100 ps of dead time.
-     - hold_droop/schematic at every corner, at most 1.34 % (typical) with the pedestal counted; the least dead time at the switches in integrator_hold is 215 ps (fast_cold), and design_dead_time holds the clock generator's drives (extracted item pending until the layout)
+     - hold_droop/schematic at every corner, at most 0.36 % (typical) with the pedestal counted; the least dead time at the switches in integrator_hold is 215 ps (fast_cold), and design_dead_time holds the clock generator's drives (extracted item pending until the layout)
    * - DR7
      - clean clone in CI: rerunning the optimiser over every corner would not end in time.
      - blocks CI
@@ -76,7 +78,7 @@ The plan of the correlator was read for faults in ordinary operation, in limits 
      - fast corners with a small load: the node budget counts the full 50 fF load, so a bench run at 50 fF would miss a UGF above 1.2 GHz with no load. For this design the devices alone exceed the 106 fF that this needs, and the first cut expects at most 770 MHz without load.
      - risks integrator_unity_gain passing for the wrong load
      - integrator_ac runs with no load and with 50 fF and reports the worse; the first cut sizes the MIM for both.
-     - ``first_cut.rst``; integrator_unity_gain/schematic, both loads at every corner (``integrator.rst``, 527 MHz to 885 MHz with no load); the extracted row is pending (``correlator:spec:integrator_unity_gain``)
+     - ``first_cut.rst``; integrator_unity_gain/schematic, both loads at every corner (``integrator.rst``, 464 MHz to 892 MHz with no load); the extracted row is pending (``correlator:spec:integrator_unity_gain``)
 
 Review of the revised integrator plan
 -------------------------------------
@@ -117,5 +119,30 @@ The integrator plan was revised after the first cut and the review above (two fo
      - risks integrator_stability_mismatch
      - The offset trim is set at code 0 first, then the gain code is searched, then the offset trim is set again at that code.
      - integrator_stability_mismatch/schematic over 30 samples, with both codes printed in every sample and the least output conductance (41.0 uS, sample 7) as the margin to the latch of the worst sample (``studies/integrator_mismatch.txt``); design_trim_step_mismatch holds the step above the calibrated code above zero in every sample
+   * - DR19
+     - slow_cold: when vgm pins, the bias's current outputs follow the gate of its source, and ioffset is 121.8 uA against 28.5 uA at typical. A multiplier mirrored from imult would draw about 4.3 times its budget there (about 6.4 mA for 1.5 mA) and push its fold sources into triode.
+     - blocks total_current at slow_cold
+     - The multiplier's reference must not follow the pinned loop (a constant-gm reference of its own, for example), and its current and headroom budgets include slow_cold.
+     - the multiplier issue (issue 18): its supply current and headroom at every corner, and total_current at slow_cold (pending rows ``correlator:spec:total_current`` and ``unbuilt:cell:multiplier``)
+   * - DR20
+     - every corner: a stress rule that limits every pair of terminals to 1.98 V, the body included, cannot be met by a bootstrapped switch, whose gate sits 2.14 V (slow_cold) to 2.35 V (fast_cold) above its body. The clamp's recharge was checked at slow_cold only, but the low-stress cell of the study recharged slowest at slow_hot (17.2 ns, against 9.4 ns of open time).
+     - blocks the integrator layout
+     - The rule limits gate to source, gate to drain and drain to source while the channel is on, and gate to body while it is off, with an edge overshoot of at most 100 mV for at most 100 ps. The recharge is checked at all five corners.
+     - the switch issue (issue 17): two design rows of the switch stress at every corner and the recharge time at every corner
+   * - DR21
+     - CI on 2 cores: the calibration order (code 0, offset, gain bisection, offset again) runs 26 transients a search, not ten. About 70 searches (integrator_ac at five corners and 30 samples, integrator_hold, the correlator's offset bench) make about 1,800 transients, 30 of the 40 minutes at 2 core-seconds each, before the model loads (about 5.7 s a deck), DRC, LVS and extraction.
+     - blocks CI
+     - The budget counts 26 transients a search and allows about 1.2 core-seconds for an extracted transient, and the second offset pass should refine the low bits only.
+     - ``.ci/run`` timed on 2 cores at every issue that adds benches (the linear-range issue, 16, gives its figure in its closing note); the extracted transient is timed in the layout issue (issue 20)
+   * - DR22
+     - multiplier_error_mismatch: 2 % of a 25 mV full scale is 0.5 mV, about 1 uA of mismatch current at 470 Ohm, which needs quad and load devices too large for the 63 fF that X1 leaves on the node. A multiplier trim set like the integrator's cannot see the multiplier's offset, because the integrator's offset trim nulls the sum of both. X1's gate-drain capacitance near the UGF also loads the node.
+     - blocks multiplier_error_mismatch and multiplier_bandwidth
+     - A calibration switch shorts the X1 inputs while the integrator's offset trim is set, and with it open a multiplier offset trim is set by the same drift test. The multiplier's load is derived with X1's Miller capacitance (about 410 Ohm drawn).
+     - the multiplier issue (issue 18): a case with a forced multiplier offset that the calibration finds, multiplier_error_mismatch and multiplier_bandwidth at slow_hot
+   * - DR23
+     - slow_cold, extracted, 50 fF: the unit gives 659 uS at 20 mV of rail headroom and 435 uS at 60 mV, about 1 % a millivolt, while design_bias_pinned allowed 80 mV. Extraction adds about 184 fF to each core node of the earlier core (about 21 %), so the UGF would fall to about 260 MHz at 60 mV, and to about 350 MHz to 400 MHz at 20 mV once the trim bank and wiring are counted.
+     - blocks integrator_unity_gain at slow_cold after extraction
+     - design_bias_pinned is tightened to 30 mV, and the slow_cold UGF is estimated with the unit's extracted capacitances on every core node before a core is chosen. The rebuilt core's network is a tenth of X1's width, which also removes most of the network's capacitance from the node.
+     - design_bias_pinned at 30 mV after extraction; ``studies/core_parasitics.txt`` (the linear-range issue, 16, ``integrator.rst``); integrator_unity_gain at slow_cold on the extracted integrator with 50 fF in the layout issue (issue 20)
 
 Minor findings of the same review: an offset step of a tenth of 3 sigma left 18 mV to 28 mV of residue at 3 sigma, so the step is a twentieth (six magnitude bits), and two gain steps of gm1 / 55 give 28.8 dB rather than 29 dB, so the gain step is gm1 / 60. Both are sizes of the integrator issue.

@@ -1,9 +1,9 @@
 Integrator
 ==========
 
-The integrator is a Nauta transconductor integrator built from gm_cell units on the rail vgm. X1 drives the two core nodes (core_p, core_n) from the multiplier, and each core node is loaded by a self-connected inverter and by one driven from the other node, whose negative conductance lifts the DC gain. Five trim pairs add negative conductance in binary steps set by trim[4:0], and a current trim set by offset[6:0] cancels the offset. Bootstrapped hold switches connect the core nodes to the MIM capacitors on out_p and out_n while the core integrates, a bootstrapped clamp shorts the core nodes while the hold switches are open, the reset switch K2 shorts the outputs to vtrip, and the clock generator makes the three drives from the integrate and reset inputs. ``sial_integrator.schematic`` writes ``cells/integrator.spice`` from the first cut's counts in ``sial_integrator/sizes.toml`` (``first_cut.rst``) and the switch and mirror sizes under ``[integrator]`` and ``[boot_switch]`` in ``sial_integrator/cells.toml``.
+The integrator is a Nauta transconductor integrator built from inverter cells on the rail vgm. X1, of gm_cell units, drives the two core nodes (core_p, core_n) from the multiplier, and each core node is loaded by self-connected inverters and by inverters driven from the other node, whose negative conductance lifts the DC gain. These two form the network, of gm_net units a tenth of X1's width. Five trim pairs add negative conductance in binary steps set by trim[4:0], and a current trim set by offset[6:0] cancels the offset. Bootstrapped hold switches connect the core nodes to the MIM capacitors on out_p and out_n while the core integrates, a bootstrapped clamp shorts the core nodes while the hold switches are open, the reset switch K2 shorts the outputs to vtrip, and the clock generator makes the three drives from the integrate and reset inputs. ``sial_integrator.schematic`` writes ``cells/integrator.spice`` from the first cut's counts in ``sial_integrator/sizes.toml`` (``first_cut.rst``) and the switch and mirror sizes under ``[integrator]`` and ``[boot_switch]`` in ``sial_integrator/cells.toml``.
 
-The cell, its trim unit gm_trim, the switch cell boot_switch and the clock generator clocks are built and signed off at schematic level so far. Their layouts are not drawn yet.
+The cell, its network unit gm_net, its trim unit gm_trim, the switch cell boot_switch and the clock generator clocks are built and signed off at schematic level so far. Their layouts are not drawn yet.
 
 =========  =========  ==========================================================================
 port       direction  description
@@ -31,21 +31,22 @@ instances             connection             size
 ====================  =====================  ================================================
 X1P1 to X1P4          in_p to core_p         4 gm_cell units a side, gm1 = 3520 uS regulated
 X1N1 to X1N4          in_n to core_n
-X5_1, X5_2            core_p self-connected  2 units a side, r = 0.5
+X5_1, X5_2            core_p self-connected  2 gm_net units a side, r = 0.1
 X4_1, X4_2            core_n self-connected
-X6_1, X6_2            core_n to core_p       2 units a side, the fixed part of k = 1.0
-X3_1, X3_2            core_p to core_n
+X6_1 to X6_3          core_n to core_p       3 gm_net units a side, the fixed part of k = 1.5
+X3_1 to X3_3          core_p to core_n
 XT<b>P<n>, XT<b>N<n>  cross-coupled          2^b gm_trim units a side for bit b
 XHP, XHN              core_p to out_p,       hold switches K1, boot_switch
                       core_n to out_n
 XCL                   core_n to core_p       clamp, boot_switch
-XCP, XCN              out_p, out_n to vss    MIM, 12.40 um square (315 fF at typical)
-XMK1, XMK2            out_p to out_n         reset short, 2 fingers of 2/0.15 um
-XMKP1, XMKN1          out_p, out_n to vtrip  reset ties, 1/0.15 um
+XCP, XCN              out_p, out_n to vss    MIM, 17.68 um square (636 fF at typical)
+XMK1 to XMK6          out_p to out_n         reset short, 6 fingers of 2/0.15 um
+XMKP1, XMKP2,         out_p, out_n to vtrip  reset ties, 2 fingers of 1/0.15 um
+XMKN1, XMKN2
 XCK                   integrate, reset       clocks: hold, clamp and rst drives
 ====================  =====================  ================================================
 
-Every inverter of the core is a gm_cell or gm_trim instance, repeated, so that they all share one rail and one current density. gm_trim is one nfet finger of 1.10 um and one pfet finger of 2.20 um at L = 0.15 um, the gm_cell's ratio.
+Every inverter of the core is a gm_cell, gm_net or gm_trim instance, repeated, so that they all share one rail and one current density. gm_net is one nfet finger of 3.2 um and one pfet finger of 6.4 um, and gm_trim one nfet finger of 0.42 um (the kit's least) and one pfet finger of 0.84 um, both at L = 0.15 um and the gm_cell's ratio.
 
 Each trim bit has one pfet header (gate tn<b>, from vgm) and one nfet footer (gate trim<b>, to vss) shared by its two sides, with one finger of 2/0.15 um and of 1/0.15 um for every unit of the bit, so that every unit sees the same drop on its rails. The two sides of a bit draw their differential current from each other, so the switches carry only the common-mode current and add no degeneration to the negative conductance. With one finger for every four units, bits 0 and 1 had oversized switches, the step fell to 21 uS at the carry into bit 2 at fast_hot, and one mismatch sample of 30 had a negative step at the carry into bit 4 (``first_cut.rst``). A disabled bit floats between its open switches and adds capacitance but no conductance. A small CMOS inverter from vdd makes tn<b> from trim<b>.
 
@@ -88,30 +89,30 @@ X1 is an inverter, so a stable core has a gain of -gm1 / G at DC, with a negativ
 Results
 -------
 
-``signoff run signoff/correlator.toml`` on a clean clone of commit eb5881e (2026-12-22), the first with the hold switches, the clamp and the clock generator in the cell, gave the figures below. The schematic items of signoff simulate the integrator's schematic with the bias cell that signoff extracted from its layout. The UGF limits are 300 MHz to 1.2 GHz, the DC gain at least 26 dB and the output conductance above zero. The trim step is the output conductance at the calibrated code less that one code above it.
+``make all`` (``signoff run signoff/correlator.toml``) on the tree of this commit before it was committed (2026-12-22 15:08 UTC, 20 min 28 s on 8 shared cores, SIGNOFF OPEN), the first with the rebuilt network, gave the figures below. The schematic items of signoff simulate the integrator's schematic with the bias cell that signoff extracted from its layout. The UGF limits are 300 MHz to 1.2 GHz, the DC gain at least 26 dB and the output conductance above zero. The trim step is the output conductance at the calibrated code less that one code above it.
 
 ==========  =========  ======  ===============  ================  ============  =========  ==========
 corner      trim code  offset  UGF, 0 fF (MHz)  UGF, 50 fF (MHz)  DC gain (dB)  gout (uS)  step (uS)
 ==========  =========  ======  ===============  ================  ============  =========  ==========
-typical     13         0       724              681               33.2          77.8       43.0
-slow_hot    9          0       604              569               33.0          72.0       38.1
-slow_cold   8          0       514              484               32.3          63.9       33.7
-fast_cold   19         0       865              810               37.8          52.4       50.2
-fast_hot    26         0       749              701               38.8          41.5       35.2
+typical     10         0       706              668               44.2          22.8       21.3
+slow_hot    6          0       567              539               42.6          24.7       15.8
+slow_cold   5          0       464              440               44.4          16.0       13.8
+fast_cold   14         0       892              838               40.5          39.7       28.4
+fast_hot    18         0       782              735               43.7          24.9       23.4
 ==========  =========  ======  ===============  ================  ============  =========  ==========
 
-The codes are those of the cell without the hold switch (``signoff run`` of commit ba45c62), and the hold switch lowers the UGF by 2.3 % (fast_cold) to 3.2 % (slow_hot) with no load.
+The core of commit eb5881e gave 724, 604, 514, 865 and 749 MHz with no load and 33.2 dB to 38.8 dB in the same order. The rebuilt core has about 10 dB more DC gain at its calibrated codes, because its finer trim step (gm1 / 140 to gm1 / 205 against gm1 / 74 to gm1 / 92) lets the calibration stop closer to the latch, and the UGF follows the first cut's new MIM.
 
-Over the 30 mismatch samples at typical the least DC gain is 32.7 dB (sample 9), the least output conductance 6.7 uS (sample 16) and the least trim step above the calibrated code 7.0 uS (sample 16). In sample 16 the next code up has an output conductance of -0.3 uS, so the search called the latch one code late there: over the 4 ns of a spread run a conductance that small moves the two runs apart by well under 1 %, which the search cannot tell from a stable core. The trim code lies between 11 and 16 (sigma 1.3 codes) and the signed offset code between -23 and +27 (sigma 10.8 codes), and every sample printed the same threshold shift before and after its search. The UGF runs from 645 MHz to 798 MHz with no load and from 606 MHz to 751 MHz with the load. ``studies/integrator_mismatch.txt`` lists every sample of the run of commit ba45c62, before the hold switch was built.
+Over the 30 mismatch samples at typical the least DC gain is 29.9 dB (sample 25), the least output conductance 10.2 uS (sample 28) and the least trim step above the calibrated code 0.51 uS (sample 19). The trim code lies between 6 and 11 (sigma 1.1 codes) and the signed offset code between -17 and +27 (sigma 9.1 codes). The UGF runs from 624 MHz to 766 MHz with no load and from 589 MHz to 722 MHz with the load. Sample 25 stops at code 7 because the step to code 8, the carry into bit 3, is 95.6 uS, four times the usual step: at 0.42 um the trim unit is the least device the kit draws, and the mismatch of its units between bits makes the trim non-monotonic in width terms. Its DC gain of 29.9 dB still meets design_integrator_gain_mismatch (29.5 dB), with 0.4 dB to spare. ``studies/integrator_mismatch.txt`` lists the samples of the earlier run of commit 77e1584, before the hold switch and the rebuilt network.
 
-design_integrator_gain and design_integrator_gain_mismatch hold the DC gain at 29.5 dB or more at every corner and sample, the figure that two steps of at most gm1 / 60 below the latch leave, and the budget's design target of 32 dB is met too. design_trim_step and design_trim_step_mismatch hold the step above the calibrated code above zero, because the bisection takes the latch to be monotonic in the code.
+design_integrator_gain and design_integrator_gain_mismatch hold the DC gain at 29.5 dB or more at every corner and sample, the figure that two steps of at most gm1 / 60 below the latch leave. design_trim_step and design_trim_step_mismatch hold the step above the calibrated code above zero, because the bisection takes the latch to be monotonic in the code.
 
-The calibrated codes run from 8 (slow_cold) to 26 (fast_hot) at the corners, and the latest first latched code, 28 at fast_hot, lies three codes below the top of the trim. The bias rail source is sized for two gm_cell units of trim pairs at mid code, which is code 15 with the 1.10 um unit (each code switches on two units of gm_trim, 0.14 gm_cell units). The fast corners sit above it and slow_cold below it. By the measured pass of ``first_cut.rst``, gm1 is 2 to 10 percent higher at code 0 than at code 16, because every code takes its share of the rail current.
+The calibrated codes run from 5 (slow_cold) to 18 (fast_hot) at the corners, and the latest first latched code, 20 at fast_hot, lies eleven codes below the top of the trim. The bias rail source counts the trim pairs at code 16, 0.84 gm_cell units of nfet, and at the calibrated codes they draw 0.26 to 0.95 units. By the measured pass of ``first_cut.rst``, gm1 is 1.5 (slow_cold) to 8.7 (fast_cold) percent higher at code 0 than at code 16, because every code takes its share of the rail current.
 
 Temperature
 -----------
 
-A code found at one temperature does not hold over the whole range (``studies/integrator_temperature.txt``: tt, ss and ff and the three worst mismatch samples, calibrated at 27 C and run from -40 C to 125 C with that code). Every case held from 0 C to 100 C. The first latched code rises with temperature, by one code per 26 C at ff, the fastest case, so cooling brings the core to its latch: ff latched at -40 C, and seed 7, the sample with the least output conductance, at -20 C, 47 C below its calibration. Heating lowers the gain instead, and ff fell to 24.4 dB at 125 C. The calibration must therefore be repeated at power-up and whenever the temperature has moved by more than about 20 C since the last calibration, which keeps the drift within one code in every case of the study.
+A code found at one temperature does not hold over the whole range (``studies/integrator_temperature.txt``, run on the core of commit 77e1584 and not repeated on the rebuilt one: tt, ss and ff and the three worst mismatch samples, calibrated at 27 C and run from -40 C to 125 C with that code). Every case held from 0 C to 100 C. The first latched code rises with temperature, by one code per 26 C at ff, the fastest case, so cooling brings the core to its latch: ff latched at -40 C, and seed 7, the sample with the least output conductance, at -20 C, 47 C below its calibration. Heating lowers the gain instead, and ff fell to 24.4 dB at 125 C. The calibration must therefore be repeated at power-up and whenever the temperature has moved by more than about 20 C since the last calibration, which keeps the drift within one code in every case of the study. The rebuilt core's step is about half as large in G, so the same drift in G spans about twice as many of its codes, but its calibrated DC gain also sits about 10 dB higher. The study has not been rerun on it.
 
 Clock generator
 ---------------
@@ -148,7 +149,7 @@ The built cell does not yet keep to the usual rules of a bootstrapped switch. Al
 integrator_hold
 ---------------
 
-``benches/integrator_hold.sp`` runs the bias cell and the integrator with no load, calibrates as integrator_ac does, measures the DC gain and the UGF with no load at the calibrated codes, and then runs the specification's frame: reset to 4 ns, integrate from 5 ns to 15 ns, hold to 40 ns, and the next frame's reset to 44 ns. The input is on while integrate is high, and its amplitude is set so that a linear core of the measured DC gain A and UGF f_u would integrate it to 350 mV. The frame runs once more with the offset code at mid-scale (sign 1, magnitude 32), whose current the clamp must carry while the hold switches are open (design review DR15).
+``benches/integrator_hold.sp`` runs the bias cell and the integrator with no load, calibrates as integrator_ac does, measures the DC gain and the UGF with no load at the calibrated codes, and then runs the specification's frame: reset to 4 ns, integrate from 5 ns to 15 ns, hold to 40 ns, and the next frame's reset to 44 ns. The input is on while integrate is high, and its amplitude is set so that a linear core of the measured DC gain A and UGF f_u would integrate it to 200 mV, the correlator's full scale. The frame runs once more with the offset code at mid-scale (sign 1, magnitude 32), whose current the clamp must carry while the hold switches are open (design review DR15).
 
 The hold edge is the instant when the p hold switch's gate has fallen a tenth of vdd below its level at 14 ns. The switch is then still closed, so the change from the hold edge contains the pedestal, and the pedestal is printed as well (design review DR6).
 
@@ -172,7 +173,7 @@ dead_time_ps        from one switch gate (or the reset drive) falling through a 
 
 ``tests/test_hold.py`` drives the same deck, with the codes and the small-signal figures given, from a stand-in integrator of piecewise-linear outputs and gates (``tests/cases/integrator_hold_pwl.spice``). It reads a droop of 2.01 % and of 1.99 % in both directions of change, the pedestal, the late droop and the residue within 0.005, the held value against the core's output, both integrations against the trapezoid rule at 0.2 %, and dead times of 99 ps and 101 ps in both orders within 0.5 ps. A hold gate that never falls and a held value of 0.5 mV each fail the run.
 
-The sign-off run of commit eb5881e gave:
+The sign-off run of this commit's tree (2026-12-22 15:08 UTC) gave:
 
 .. list-table::
    :header-rows: 1
@@ -191,80 +192,205 @@ The sign-off run of commit eb5881e gave:
      - residue (uV)
      - least dead time (ps)
    * - typical
-     - 13
-     - 724
-     - 1.34
-     - 1.04
-     - +2.32
-     - 0.0006
-     - -173.5
-     - 1.009
-     - 0.511
-     - 0.314
-     - 0.34
+     - 10
+     - 706
+     - 0.36
+     - 0.31
+     - +0.71
+     - 0.0003
+     - -196.1
+     - 1.002
+     - 0.989
+     - 0.858
+     - -1.4
      - 326
    * - slow_hot
-     - 9
-     - 604
-     - 0.93
-     - 0.75
-     - +1.93
-     - 0.0005
-     - -206.7
-     - 1.012
-     - 0.615
-     - 0.397
-     - 0.26
-     - 498
+     - 6
+     - 567
+     - 0.30
+     - 0.002
+     - +0.58
+     - 0.0001
+     - -190.8
+     - 1.005
+     - 0.966
+     - 0.838
+     - -0.9
+     - 497
    * - slow_cold
-     - 8
-     - 514
-     - 0.84
-     - 0.56
-     - +1.43
-     - 0.0010
-     - -170.1
-     - 1.013
-     - 0.503
-     - 0.337
-     - -134.1
+     - 5
+     - 464
+     - 0.004
+     - 0.15
+     - -0.01
+     - 0.0007
+     - -197.8
+     - 1.005
+     - 0.997
+     - 0.907
+     - -139.5
      - 498
    * - fast_cold
-     - 19
-     - 865
-     - 0.94
-     - 0.76
-     - +1.23
-     - 0.0000
-     - -130.9
-     - 1.006
-     - 0.380
-     - 0.269
-     - 0.42
+     - 14
+     - 892
+     - 0.28
+     - 0.05
+     - +0.54
+     - 0.0001
+     - -190.4
+     - 1.001
+     - 0.963
+     - 0.740
+     - -1.4
      - 215
    * - fast_hot
-     - 26
-     - 749
-     - 1.24
-     - 1.00
-     - +2.20
-     - 0.0002
-     - -177.7
-     - 1.008
-     - 0.514
-     - 0.392
-     - 1.03
+     - 18
+     - 782
+     - 0.24
+     - 0.04
+     - +0.46
+     - 0.0001
+     - -192.9
+     - 1.005
+     - 0.972
+     - 0.825
+     - -0.8
      - 261
 
-hold_droop therefore holds at every corner on the schematic, with at most 1.34 % at typical against 2 %. Nearly all of it is the pedestal (1.2 mV to 2.3 mV, toward zero at every corner), and from 1 ns after the edge the held value moves by at most 0.001 %. The pedestal has not been split into the core's decay while the switch opens, the channel charge and the clamp's closing. The residue of the previous frame at the end of the next reset is at most 134 uV (slow_cold), 0.08 % of the held value, and the least dead time at the switches is 215 ps (fast_cold, hold to clamp). The offset code found was 0 at every corner, and at mid-scale the droop is lower than at code 0, because the larger held value (-168 mV to -297 mV) divides the same pedestal.
+hold_droop therefore holds at every corner on the schematic, with at most 0.36 % at typical against 2 %. Nearly all of it is the pedestal (up to 0.71 mV, toward zero), and from 1 ns after the edge the held value moves by at most 0.001 %. The pedestal has not been split into the core's decay while the switch opens, the channel charge and the clamp's closing. The offset code found was 0 at every corner. With the offset at mid-scale the held value is -405 mV to -951 mV, past the full scale, and the droop stays at or below 0.31 %.
 
-The held value is compared with two references. Against the core's own output at the hold edge it is 1.006 to 1.013, so the switch passes the core's result without loss, and design_hold_transfer holds that ratio between 0.95 and 1.05. Against a leaky integration of the same input by a linear core of the measured A and f_u, design_held_band asks for 0.90 to 1.05. The band comes from the clock path and the switch. The core integrates only from the clamp's opening, 0.26 ns to 0.44 ns after the input starts (the clamp's gate through a fifth of vdd at fast_hot and slow_cold), and the leak weights that part of the input by exp(-T / tau), 0.46 to 0.58 for the window T of 10 ns, which takes 2 % to 3 % off the held value of a linear core. The remaining 7 % below the band's lower edge is left for the switch and the kicks of the clamp and hold edges, so that the compression of about 12 % that design review DR5 predicts for a lagging switch fails the row. Above 1, the band allows for the 20 points a decade of the AC run that finds f_u.
+The held value is compared with two references. Against the core's own output at the hold edge it is 1.001 to 1.005, so the switch passes the core's result without loss, and design_hold_transfer holds that ratio between 0.95 and 1.05. Against a leaky integration of the same input by a linear core of the measured A and f_u, design_held_band asks for 0.90 to 1.05. The band comes from the clock path and the switch. The core integrates only from the clamp's opening, 0.26 ns to 0.44 ns after the input starts (the clamp's gate through a fifth of vdd at fast_hot and slow_cold), and the leak weights that part of the input by exp(-T / tau), which takes 2 % to 3 % off the held value of a linear core. The remaining 7 % below the band's lower edge is left for the switch and the kicks of the clamp and hold edges, so that the compression of about 12 % that design review DR5 predicts for a lagging switch fails the row. Above 1, the band allows for the 20 points a decade of the AC run that finds f_u.
 
-The core misses the band at every corner, with 0.380 (fast_cold) to 0.615 (slow_hot), because its leak grows with the swing (``studies/hold_linearity.txt``, the integrator_hold deck at the calibrated codes with the input scaled to each target). At a target of 20 mV the ratio is 0.966 to 0.982, as the band expects, and it falls to 0.90 to 0.95 at 50 mV, 0.75 to 0.87 at 100 mV, 0.54 to 0.69 at 200 mV and 0.38 to 0.51 at 350 mV, lowest at fast_cold. No run has yet split the cause. The likely one is the network: its inverters work in weak to moderate inversion, where their current grows faster than linearly with the swing, and the self-connected inverter of each node and the cross-coupled one that cancels its conductance see the swing with opposite signs at their inputs, so their sum would conduct more as the held value grows. The linear range of the core, about 50 mV to 65 mV of held value for 10 % of compression, is far below the 200 mV of the frame, and design_held_band stands in ``signoff/pending`` until the core is made more linear.
+At the 200 mV full scale the held value is 0.963 (fast_cold) to 0.997 (slow_cold) of the leaky integration, and design_held_band holds at every corner on the schematic. The core of commit eb5881e gave 0.380 to 0.615 in the same bench at a target of 350 mV and 0.54 to 0.69 at 200 mV, because its leak grew with the swing. The section below gives the cause and the remedy.
 
-The same study ran the hold switches with their gates driven from the hold drive at vdd, without the bootstrap, at slow_cold, with the reference of the bootstrapped switch. It gave 0.940 and 0.509 against 0.941 and 0.503 at targets of 50 mV and 350 mV, and 1.015 and 1.040 against the core's output, so the compression that design review DR5 predicted for that switch did not appear in this frame at slow_cold. The bootstrap is kept, because the held value then follows the core to 1.3 % instead of 4 % and the droop is lower (0.56 % against 0.72 %).
+The residue of the previous frame at the end of the next reset is at most 140 uV (slow_cold), 0.07 % of the held value. With the MIM of 17.68 um the reset switch of two fingers left -11.4 mV at slow_cold in the first sign-off run of the rebuilt core (2026-12-22, before this commit), where rst reaches only 1.62 V: the switch of six fingers of 2/0.15 um with ties of two fingers of 1/0.15 um brings it to -0.14 mV (four fingers gave -1.1 mV in a trial run of the same bench). The least dead time at the switches is 215 ps (fast_cold, hold to clamp).
+
+The core of commit eb5881e was also run with the hold switches' gates driven from the hold drive at vdd, without the bootstrap, at slow_cold (``studies/hold_linearity.py`` of that commit). It gave 0.940 and 0.509 against 0.941 and 0.503 at targets of 50 mV and 350 mV, and 1.015 and 1.040 against the core's output, so the compression that design review DR5 predicted for that switch did not appear in this frame at slow_cold. The bootstrap is kept, because the held value then follows the core to 1.3 % instead of 4 % and the droop is lower (0.56 % against 0.72 %).
+
+Linear range
+------------
+
+The correlator's full scale is a held value of 200 mV, so the core must integrate linearly to 200 mV at every corner. The core of commit eb5881e did not. In integrator_hold with its input scaled to each target, its held value against the leaky integration of a linear core fell with the swing (``studies/core_linearity.txt``, at that core's sign-off codes):
+
+==========  =====  =====  ======  ======  ======
+corner      20 mV  50 mV  100 mV  200 mV  350 mV
+==========  =====  =====  ======  ======  ======
+slow_cold   0.975  0.941  0.855   0.677   0.503
+fast_cold   0.966  0.896  0.747   0.535   0.380
+==========  =====  =====  ======  ======  ======
+
+The study splits the core's large-signal conductance with DC sweeps at its sign-off codes. The inputs sit on vtrip, vgm and vtrip are held at the bias's operating point, a floating source sweeps the differential swing across out_p and out_n, and a copy of each part of the core (X1, the self-connected inverters, the cross-coupled inverters, the trim pairs) hangs on voltage-controlled followers of the two nodes, so that its current is read alone. The parts add up to the core's current within 0.1 nA. The table gives the conductance per side (the odd part of the current over the swing) at 10 mV and at 200 mV of differential swing.
+
+==========  ==========================  ===============  ===============  ==========
+corner      part                        10 mV (uS)       200 mV (uS)      change
+==========  ==========================  ===============  ===============  ==========
+fast_cold   core                        53.9             468.4            +415
+fast_cold   X1                          496.5            513.1            +17 (3 %)
+fast_cold   self-connected              2326.5           3457.5           +1131 (49 %)
+fast_cold   cross-coupled               -1837.8          -2395.7          -558 (30 %)
+fast_cold   trim pairs                  -931.4           -1106.4          -175 (19 %)
+slow_cold   core                        64.9             233.5            +169
+slow_cold   X1                          170.0            171.3            +1 (1 %)
+slow_cold   self-connected              1423.9           2175.2           +751 (53 %)
+slow_cold   cross-coupled               -1254.8          -1767.3          -513 (41 %)
+slow_cold   trim pairs                  -274.2           -345.7           -72 (26 %)
+==========  ==========================  ===============  ===============  ==========
+
+X1 stays linear. The network compresses the core, because its self-connected inverters expand faster with the swing than the cross-coupled inverters and the trim pairs that cancel them, which take back only 65 % (fast_cold) and 78 % (slow_cold) of their rise. A self-connected inverter's drain follows its gate, so drain-induced barrier lowering adds to its expansion, while the cross-coupled inverter's drain moves against its gate and takes from it. In a study copy whose self-connected inverters have their drains held at the common mode by ideal sources while their gates follow the node, their rise falls by 27 % (fast_cold) and 17 % (slow_cold), and held/leaky at 200 mV rises to 0.701 and 0.809. The drain effect is therefore a part of the cause, not the whole. The rest is the size of the network: at r = 0.5 the self-connected inverters carry 2327 uS a side against a net conductance of 54 uS (fast_cold), so a small difference in the parts' relative expansion becomes a large change of the core's conductance. The common mode of the two nodes falls by 12.0 mV (fast_cold) and 6.2 mV (slow_cold) at 200 mV.
+
+The plan expected the units to run in weak inversion (gm / I near 30 per volt). One self-connected gm_cell at slow_cold on that core's rail carries 15.73 uA with a gm of 666.6 uS (nfet and pfet) and a gds of 42.7 uS, so n UT = 2 I / gm = 47.2 mV and eta = gds / gm = 0.064, about 21 per volt a device, in moderate inversion. The weak-inversion model of its current, sinh(u) / u with u = (1 + eta) v / (n UT), gives 1.226 at 50 mV on the node, and the sweep of the unit gives 1.142, so the model's expansion is 1.6 times the simulated one (it would meet the sweep at n UT = 58.9 mV). This is the hand check of the study. It catches a factor of 2 but misses its 30 % tolerance, and ``tests/test_linearity.py`` keeps the comparison on the committed sweep as a listed miss (strict xfail), beside a test of the figures themselves.
+
+The remedy follows from the split: a network much smaller than X1. At r = 0.1 the self-connected inverters carry about 440 uS a side at fast_cold, and the cross-coupled inverters and trim pairs that cancel X1's drain conductance are larger than they are, so their compression balances the self-connected inverters' expansion. In the rebuilt core the network's conductance moves by 1.7 % (fast_cold) and 11 % (slow_cold) from 10 mV to 200 mV, and the core's by +4 uS and -16 uS against +415 uS and +169 uS (``studies/core_linearity.txt``). Held/leaky of the rebuilt core, calibrating in each run:
+
+==========  =====  =====  =====  ======  ======  ======
+corner      code   20 mV  50 mV  100 mV  200 mV  350 mV
+==========  =====  =====  =====  ======  ======  ======
+typical     10     0.979  0.969  0.969   0.988   1.068
+slow_hot    6      0.964  0.960  0.960   0.965   0.979
+slow_cold   5      0.967  0.966  0.971   0.997   1.096
+fast_cold   14     0.964  0.965  0.960   0.963   1.048
+fast_hot    18     0.968  0.969  0.969   0.972   0.991
+==========  =====  =====  =====  ======  ======  ======
+
+design_held_band (0.90 to 1.05) holds to 200 mV at every corner. Past the full scale the core turns expansive at typical and slow_cold: at slow_cold its conductance per side falls from 16 uS at 10 mV to 0.3 uS at 200 mV and -9.5 uS at 250 mV, and at 350 mV the held value is 1.096 of the leaky integration. A product that overloads the integrator past about 250 mV of held value can therefore run away until the reset, which no run has tested yet. About 3 % of the band is lost at every level down to 20 mV, in every variant, so it lies in the frame (the clamp's late opening and the edges), not in the core's linearity.
+
+Four other remedies were tried on the core of commit eb5881e against the rebuilt core (R1), each calibrated at the five corners as the sign-off benches calibrate (``studies/linearity_remedies.txt``, 110 runs on the tree of this commit before it was committed, 2026-12-22 15:47 UTC). R2 draws every network and trim device at L = 0.30 um with the widths kept. R5 draws the network alone at L = 0.30 um, the plan's longer channel. R3 puts a res_high_po resistor of gm R = 1 at typical in the source of every network finger. R4 builds X1 and the network from one-finger units of 8/16 um on the same bias, with a 0.55/1.10 um trim unit and the MIM resized to 14.56 um for 900 MHz at fast_cold. R2, R5 and R3 take the count of cross-coupled units whose first latched code lies furthest inside codes 5 to 28 at every corner; for R2 no count does, and three units latch inside the window at two corners only.
+
+=========  =======  ========  =========  =========  ========  ==================================
+core       typical  slow_hot  slow_cold  fast_cold  fast_hot  held/leaky at 200 mV
+=========  =======  ========  =========  =========  ========  ==================================
+eb5881e    0.686    0.784     0.677      0.535      0.692     compressed at every corner
+R1         0.988    0.965     0.997      0.963      0.972     in the band at every corner
+R2         --       1.086     1.350      --         --        no code latches at three corners
+R5         1.371    1.064     1.272      1.561      1.137     expands at every corner
+R3         2.067    1.204     3.022      5.700      1.662     expands at every corner
+R4         0.756    0.834     0.743      0.589      0.744     compressed at every corner
+=========  =======  ========  =========  =========  ========  ==================================
+
+=========  =================  ================  =========  ============  ================
+slow_cold  UGF, 0 fF (MHz)    UGF, 50 fF (MHz)  DC gain    code, latch   integrator (mA)
+=========  =================  ================  =========  ============  ================
+eb5881e    514                484               32.3 dB    8, 10         0.544
+R1         464                440               44.5 dB    5, 7          0.435
+R2         434                415               53.8 dB    14, 16        0.441
+R5         569                536               34.2 dB    8, 10         0.458
+R3         612                571               33.0 dB    12, 14        0.486
+R4         313                293               34.1 dB    7, 9          0.425
+=========  =================  ================  =========  ============  ================
+
+A longer channel lowers the network's gm / I, so its inverters expand less, but at r = 0.5 the network is still much larger than the core's net conductance. In R5 and R3 one cross-coupled unit leaves most of the negative conductance to the trim pairs at L = 0.15 um, which expand with the swing, and the held value overshoots the linear one by up to 56 % (R5) and a factor of 5.7 (R3, fast_cold). At L = 0.30 um the trim pairs of R2 step G so finely that 31 codes cannot span the corners' spread of G at code 0 (86 uS to 699 uS with three cross-coupled units), and three corners never latch. One-finger units (R4) change the density but not the balance of the network, and leave slow_cold at 293 MHz with 50 fF, below the 300 MHz limit. The remedies on the earlier core keep its nineteen rail units, so a network that draws less leaves more current to X1: vgm rises by 31 mV to 93 mV at the regulated corners and the UGF at fast_cold reaches 1393 MHz (R3) and 1445 MHz (R5), over the 1.2 GHz limit. Each would need its own first cut; none was pursued, because R1 holds the band at every corner with a higher DC gain and less current, and keeps slow_cold above 350 MHz after extraction by the estimate below.
+
+Supply current
+--------------
+
+The integrator's supply is its rail current from vgm and the current of its vdd port (the trim decoders, the clock generator and the offset trim's reference), read after the operating point of integrator_ac at the calibrated code with 0 V meters in a study copy of the bench (``studies/linearity_remedies.txt``). The bias's own current is the whole supply less the integrator's. The figures are quiescent, with the outputs held equal, and rise with the swing in a frame.
+
+==========  ======  ===============  =========  ==============  ======  ===============  ==================  ===================
+corner      vdd     integrator (mA)  bias (mA)  with bias (mA)  P (mW)  P with bias      UGF 0 fF / P        UGF 50 fF / P
+                                                                        (mW)             with bias (MHz/mW)  with bias (MHz/mW)
+==========  ======  ===============  =========  ==============  ======  ===============  ==================  ===================
+typical     1.80    0.365            0.149      0.513           0.656   0.924            1077 / 765          1018 / 723
+slow_hot    1.62    0.384            0.155      0.539           0.622   0.873            912 / 650           867 / 617
+slow_cold   1.62    0.435            0.334      0.769           0.704   1.245            659 / 373           624 / 353
+fast_cold   1.98    0.356            0.147      0.504           0.706   0.997            1264 / 894          1187 / 840
+fast_hot    1.98    0.501            0.194      0.695           0.991   1.376            789 / 568           741 / 534
+==========  ======  ===============  =========  ==============  ======  ===============  ==================  ===================
+
+The UGF over power is given for the integrator alone and with the bias. The rebuilt core draws 0.365 mA at typical against 0.551 mA for the core of commit eb5881e, because its network and trim carry less current. At slow_cold the vdd port carries 0.277 mA against 0.075 mA at typical, in every core of the study; it is most likely the offset trim's reference, which follows ioffset's rise to 121.8 uA there (design review DR19), but no run has split it. As a second simulation, bias_op of the sign-off run at typical, with eleven gm_cell loads in place of the integrator, draws 438 uA from vdd, against 0.289 mA of integrator rail and 0.149 mA of bias here.
+
+
+X1's input range
+----------------
+
+The multiplier's full scale is chosen from X1's input range. ``studies/x1_range.txt`` sweeps the differential input of X1's four units a side, on the rail of the rebuilt core at its calibrated code, with the outputs held at vtrip by followers, and finds where X1's large-signal transconductance I / v departs from its small-signal gm1.
+
+==========  ========  ================  ================  ===================
+corner      gm1 (uS)  2 % (mV, diff.)   5 % (mV, diff.)   I / v over gm1 at 200 mV
+==========  ========  ================  ================  ===================
+typical     3743      54.4              86.2              1.260
+slow_hot    3344      61.1              96.9              1.205
+slow_cold   2676      39.8              63.0              1.489
+fast_cold   4280      40.8              64.6              1.461
+fast_hot    3808      71.9              114.0             1.150
+==========  ========  ================  ================  ===================
+
+X1 expands rather than compresses: I / v rises above gm1 with the input. The least input ranges are 39.8 mV differential for 2 % and 63.0 mV for 5 %, both at slow_cold. Both signs give the same figure because the schematic pair has no mismatch.
+
+Slow_cold after extraction
+--------------------------
+
+Design review DR23 asks for the slow_cold UGF with 50 fF with the unit's extracted capacitances on every core node. ``studies/core_parasitics.py`` reads the capacitance that extraction adds to one gm_cell from ``build/extracted/gm_cell.spice`` against ``cells/gm_cell.spice``: 0.87 fF from input to output, 5.34 fF from the input to the rails and 18.83 fF from the output to the rails, of which 5.95 fF are the drain junctions that the schematic lacks. The same figures came from the admittances of the drawn and extracted unit in one run. gm_net and gm_trim have no layout, so their figures are the unit's scaled by device width (0.2 and 0.026), an estimate. Each core node carries X1's four outputs, five gm_net inputs and outputs and 31 gm_trim inputs and outputs, 127.6 fF a side in all.
+
+=============================  ===========  ============  ============  ===========
+integrator_ac at slow_cold     trim code    UGF, 0 fF     UGF, 50 fF    DC gain
+=============================  ===========  ============  ============  ===========
+schematic                      5            464 MHz       440 MHz       44.45 dB
+with the added capacitance     5            407 MHz       388 MHz       44.45 dB
+=============================  ===========  ============  ============  ===========
+
+A hand estimate from the first cut's measured node (188.1 fF and 716.3 fF of MIM at slow_cold) gives 407 MHz and 388 MHz, within 0.2 % of the simulation. The rebuilt core keeps 388 MHz with 50 fF by this estimate, above the 350 MHz of the budget, and a side could take about 118 fF more of routing, switches and MIM connections before it reaches 350 MHz. The run's rail sat 19 mV below vdd. At the 30 mV that design_bias_pinned allows, the unit's gm would be about 10 % lower (about 1 % a millivolt, design review DR23), which would bring the estimate to about 350 MHz, so the budget of the layout's wiring is tight. Routing between units, the hold switches, the clamp and the MIM connections are not in the estimate.
 
 Planted fault
 -------------
 
-``tests/faults/double_negative_resistance.patch`` doubles the fixed cross-coupled pair (X6_3, X6_4, X3_3 and X3_4 in a copy of ``cells/integrator.spice``), so that k is 2.0 at code 0. Two fault entries hold it on the schematic items, double_negative_resistance_gain on integrator_dc_gain/schematic and double_negative_resistance_stability on integrator_stability/schematic. In the sign-off run of commit eb5881e, with the hold switches in the cell, the fault copy printed -100 dB and an output conductance of -635 uS to -1179 uS at all five corners. When the layout exists, the entries move to the extracted rows.
+``tests/faults/double_negative_resistance.patch`` doubles the fixed cross-coupled pair (X6_4 to X6_6 and X3_4 to X3_6 in a copy of ``cells/integrator.spice``), so that k is 3.0 at code 0. Two fault entries hold it on the schematic items, double_negative_resistance_gain on integrator_dc_gain/schematic and double_negative_resistance_stability on integrator_stability/schematic. In the sign-off run of this commit's tree both entries were caught (faults 2 of 2). The fault copy latched at code 0 at four corners, with -100 dB and an output conductance of -81 uS (fast_cold) to -279 uS (slow_hot). At fast_hot it stayed stable at code 0 (29.2 uS, 42.3 dB), so there the built network latches above k = 3.0, against the 2.80 that the equation layer gives from the gm_cell's gm/gds. That gap has not been split between the gm_net unit's own gm/gds and the load of the other cells on the node. When the layout exists, the entries move to the extracted rows.
