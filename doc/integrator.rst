@@ -261,7 +261,7 @@ hold_droop therefore holds at every corner on the schematic, with at most 0.36 %
 
 The held value is compared with two references. Against the core's own output at the hold edge it is 1.001 to 1.005, so the switch passes the core's result without loss, and design_hold_transfer holds that ratio between 0.95 and 1.05. Against a leaky integration of the same input by a linear core of the measured A and f_u, design_held_band asks for 0.90 to 1.05. The band comes from the clock path and the switch. The core integrates only from the clamp's opening, 0.26 ns to 0.44 ns after the input starts (the clamp's gate through a fifth of vdd at fast_hot and slow_cold), and the leak weights that part of the input by exp(-T / tau), which takes 2 % to 3 % off the held value of a linear core. The remaining 7 % below the band's lower edge is left for the switch and the kicks of the clamp and hold edges, so that the compression of about 12 % that design review DR5 predicts for a lagging switch fails the row. Above 1, the band allows for the 20 points a decade of the AC run that finds f_u.
 
-At the 200 mV full scale the held value is 0.963 (fast_cold) to 0.997 (slow_cold) of the leaky integration, and design_held_band holds at every corner on the schematic. The core of commit eb5881e gave 0.380 to 0.615 in the same bench at a target of 350 mV and 0.54 to 0.69 at 200 mV, because its leak grew with the swing. The section below gives the cause and the remedy.
+At the 200 mV full scale the held value is 0.963 (fast_cold) to 0.997 (slow_cold) of the leaky integration, and design_held_band holds at every corner on the schematic. The core of commit eb5881e gave 0.380 to 0.615 in the same bench at a target of 350 mV, and 0.535 (fast_cold) to 0.784 (slow_hot) at 200 mV (``studies/linearity_remedies.txt``), because its leak grew with the swing. The section below gives the cause and the remedy.
 
 The residue of the previous frame at the end of the next reset is at most 140 uV (slow_cold), 0.07 % of the held value. With the MIM of 17.68 um the reset switch of two fingers left -11.4 mV at slow_cold in the first sign-off run of the rebuilt core (2026-12-22, before this commit), where rst reaches only 1.62 V: the switch of six fingers of 2/0.15 um with ties of two fingers of 1/0.15 um brings it to -0.14 mV (four fingers gave -1.1 mV in a trial run of the same bench). The least dead time at the switches is 215 ps (fast_cold, hold to clamp).
 
@@ -279,7 +279,7 @@ slow_cold   0.975  0.941  0.855   0.677   0.503
 fast_cold   0.966  0.896  0.747   0.535   0.380
 ==========  =====  =====  ======  ======  ======
 
-The study splits the core's large-signal conductance with DC sweeps at its sign-off codes. The inputs sit on vtrip, vgm and vtrip are held at the bias's operating point, a floating source sweeps the differential swing across out_p and out_n, and a copy of each part of the core (X1, the self-connected inverters, the cross-coupled inverters, the trim pairs) hangs on voltage-controlled followers of the two nodes, so that its current is read alone. The parts add up to the core's current within 0.1 nA. The table gives the conductance per side (the odd part of the current over the swing) at 10 mV and at 200 mV of differential swing.
+The study splits the core's large-signal conductance with DC sweeps at its sign-off codes. The inputs sit on vtrip, and vgm and vtrip are held at the bias's operating point by ideal sources, a floating source sweeps the differential swing across out_p and out_n, and a copy of each part of the core (X1, the self-connected inverters, the cross-coupled inverters, the trim pairs) hangs on voltage-controlled followers of the two nodes, so that its current is read alone. The parts add up to the core's current within 0.1 nA. The table gives the conductance per side (the odd part of the current over the swing) at 10 mV and at 200 mV of differential swing.
 
 ==========  ==========================  ===============  ===============  ==========
 corner      part                        10 mV (uS)       200 mV (uS)      change
@@ -296,9 +296,9 @@ slow_cold   cross-coupled               -1254.8          -1767.3          -513 (
 slow_cold   trim pairs                  -274.2           -345.7           -72 (26 %)
 ==========  ==========================  ===============  ===============  ==========
 
-X1 stays linear. The network compresses the core, because its self-connected inverters expand faster with the swing than the cross-coupled inverters and the trim pairs that cancel them, which take back only 65 % (fast_cold) and 78 % (slow_cold) of their rise. A self-connected inverter's drain follows its gate, so drain-induced barrier lowering adds to its expansion, while the cross-coupled inverter's drain moves against its gate and takes from it. In a study copy whose self-connected inverters have their drains held at the common mode by ideal sources while their gates follow the node, their rise falls by 27 % (fast_cold) and 17 % (slow_cold), and held/leaky at 200 mV rises to 0.701 and 0.809. The drain effect is therefore a part of the cause, not the whole. The rest is the size of the network: at r = 0.5 the self-connected inverters carry 2327 uS a side against a net conductance of 54 uS (fast_cold), so a small difference in the parts' relative expansion becomes a large change of the core's conductance. The common mode of the two nodes falls by 12.0 mV (fast_cold) and 6.2 mV (slow_cold) at 200 mV.
+X1's output conductance stays nearly flat. The network compresses the core, because its self-connected inverters expand faster with the swing than the cross-coupled inverters and the trim pairs that cancel them, which take back only 65 % (fast_cold) and 78 % (slow_cold) of their rise. A self-connected inverter's drain follows its gate, so drain-induced barrier lowering adds to its expansion, while the cross-coupled inverter's drain moves against its gate and takes from it. In a study copy whose self-connected inverters have their drains held at the common mode by ideal sources while their gates follow the node, their rise falls by 27 % (fast_cold) and 17 % (slow_cold), and held/leaky at 200 mV rises to 0.701 and 0.809. The drain effect is therefore a part of the cause, not the whole. The rest is the size of the network: at r = 0.5 the self-connected inverters carry 2327 uS a side against a net conductance of 54 uS (fast_cold), so a small difference in the parts' relative expansion becomes a large change of the core's conductance. The common mode of the two nodes falls by 12.0 mV (fast_cold) and 6.2 mV (slow_cold) at 200 mV.
 
-The plan expected the units to run in weak inversion (gm / I near 30 per volt). One self-connected gm_cell at slow_cold on that core's rail carries 15.73 uA with a gm of 666.6 uS (nfet and pfet) and a gds of 42.7 uS, so n UT = 2 I / gm = 47.2 mV and eta = gds / gm = 0.064, about 21 per volt a device, in moderate inversion. The weak-inversion model of its current, sinh(u) / u with u = (1 + eta) v / (n UT), gives 1.226 at 50 mV on the node, and the sweep of the unit gives 1.142, so the model's expansion is 1.6 times the simulated one (it would meet the sweep at n UT = 58.9 mV). This is the hand check of the study. It catches a factor of 2 but misses its 30 % tolerance, and ``tests/test_linearity.py`` keeps the comparison on the committed sweep as a listed miss (strict xfail), beside a test of the figures themselves.
+The plan takes the units to be in weak inversion (gm / I near 30 per volt at the regulated rail, and still weak at slow_cold). One self-connected gm_cell at slow_cold on that core's rail carries 15.73 uA with a gm of 666.6 uS (nfet and pfet) and a gds of 42.7 uS, so n UT = 2 I / gm = 47.2 mV and eta = gds / gm = 0.064, about 21 per volt a device, in moderate inversion. The weak-inversion model of its current, sinh(u) / u with u = (1 + eta) v / (n UT), gives 1.226 at 50 mV on the node, and the sweep of the unit gives 1.142, so the model's expansion is 1.6 times the simulated one (it would meet the sweep at n UT = 58.9 mV). This is the hand check of the study. It catches a factor of 2 but misses its 30 % tolerance, and ``tests/test_linearity.py`` keeps the comparison on the committed sweep as a listed miss (strict xfail), beside a test of the figures themselves.
 
 The remedy follows from the split: a network much smaller than X1. At r = 0.1 the self-connected inverters carry about 440 uS a side at fast_cold, and the cross-coupled inverters and trim pairs that cancel X1's drain conductance are larger than they are, so their compression balances the self-connected inverters' expansion. In the rebuilt core the network's conductance moves by 1.7 % (fast_cold) and 11 % (slow_cold) from 10 mV to 200 mV, and the core's by +4 uS and -16 uS against +415 uS and +169 uS (``studies/core_linearity.txt``). Held/leaky of the rebuilt core, calibrating in each run:
 
@@ -338,7 +338,7 @@ R3         612                571               33.0 dB    12, 14        0.486
 R4         313                293               34.1 dB    7, 9          0.425
 =========  =================  ================  =========  ============  ================
 
-A longer channel lowers the network's gm / I, so its inverters expand less, but at r = 0.5 the network is still much larger than the core's net conductance. In R5 and R3 one cross-coupled unit leaves most of the negative conductance to the trim pairs at L = 0.15 um, which expand with the swing, and the held value overshoots the linear one by up to 56 % (R5) and a factor of 5.7 (R3, fast_cold). At L = 0.30 um the trim pairs of R2 step G so finely that 31 codes cannot span the corners' spread of G at code 0 (86 uS to 699 uS with three cross-coupled units), and three corners never latch. One-finger units (R4) change the density but not the balance of the network, and leave slow_cold at 293 MHz with 50 fF, below the 300 MHz limit. The remedies on the earlier core keep its nineteen rail units, so a network that draws less leaves more current to X1: vgm rises by 31 mV to 93 mV at the regulated corners and the UGF at fast_cold reaches 1393 MHz (R3) and 1445 MHz (R5), over the 1.2 GHz limit. Each would need its own first cut; none was pursued, because R1 holds the band at every corner with a higher DC gain and less current, and keeps slow_cold above 350 MHz after extraction by the estimate below.
+A longer channel lowers the network's gm / I, so its inverters expand less, but at r = 0.5 the network is still much larger than the core's net conductance. In R5 and R3 the held value overshoots the linear one, by up to 56 % (R5) and by a factor of 5.7 (R3, fast_cold). Their single cross-coupled unit leaves most of the negative conductance to the trim pairs at L = 0.15 um, whose expansion with the swing is the likely cause, but no run has split it. At L = 0.30 um the trim pairs of R2 step G so finely that 31 codes cannot span the corners' spread of G at code 0 (86 uS to 699 uS with three cross-coupled units), and three corners never latch. One-finger units (R4) change the density but not the balance of the network, and leave slow_cold at 293 MHz with 50 fF, below the 300 MHz limit. The remedies on the earlier core keep its nineteen rail units, so a network that draws less leaves more current to X1: vgm rises by 31 mV to 93 mV at the regulated corners and the UGF at fast_cold reaches 1393 MHz (R3) and 1445 MHz (R5), over the 1.2 GHz limit. Each would need its own first cut; none was pursued, because R1 holds the band at every corner with a higher DC gain and less current, and keeps slow_cold above 350 MHz after extraction by the estimate below.
 
 Supply current
 --------------
