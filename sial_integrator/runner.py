@@ -48,6 +48,19 @@ class Result:
         return self.folder / "ngspice.log"
 
 
+def printed(text, name):
+    """Every value printed under name, in order, since ngspice's print does not rename a repeated figure; a value that
+    is not a number is a RunError."""
+    found = []
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match and match[1].lower() == name:
+            if not NUMBER.fullmatch(match[2]):
+                raise RunError(f"{name} = {match[2]} is not a number")
+            found.append(float(match[2]))
+    return found
+
+
 def read_log(text, expect=()):
     """{name: value} of the 'name = number' lines, or RunError for anything that voids the run."""
     if errors := [line.strip() for line in text.splitlines() if ERROR.search(line)]:

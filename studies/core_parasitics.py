@@ -40,7 +40,6 @@ FET_LINE = re.compile(r"(X\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__([np]fet)_0
 CAPACITOR_LINE = re.compile(r"(C\S*) (\S+) (\S+) (\S+)", re.I)
 INSTANCE = re.compile(r"(X\S+)((?: \S+)+) (\S+)")
 FET_KEYS = {"w", "l", "ad", "as", "pd", "ps", "nf"}
-UGF = re.compile(r"^\s*ugf_mhz\s*=\s*(\S+)\s*$", re.M)
 
 
 class ParasiticsError(ValueError):
@@ -306,12 +305,12 @@ def with_capacitors(text, pairs):
 
 def ugfs(text):
     """The two UGFs of an integrator_ac log in MHz, with no load and with the load."""
-    words = UGF.findall(text)
-    if len(words) != 2:
-        raise ParasiticsError(f"the log prints ugf_mhz {len(words)} times, not twice")
-    if bad := [word for word in words if not runner.NUMBER.fullmatch(word)]:
-        raise ParasiticsError(f"ugf_mhz = {bad[0]} is not a number")
-    found = tuple(float(word) for word in words)
+    try:
+        found = tuple(runner.printed(text, "ugf_mhz"))
+    except runner.RunError as error:
+        raise ParasiticsError(str(error)) from None
+    if len(found) != 2:
+        raise ParasiticsError(f"the log prints ugf_mhz {len(found)} times, not twice")
     if not all(math.isfinite(one) and one > 0 for one in found):
         raise ParasiticsError(f"the log gives UGFs of {found[0]:g} MHz and {found[1]:g} MHz")
     return found

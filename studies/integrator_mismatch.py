@@ -31,16 +31,6 @@ class Sample:
     out_difference_mv: float
 
 
-def printed(text, name):
-    """Every value printed under name, in order: ngspice's print does not rename a repeated figure."""
-    found = []
-    for line in text.splitlines():
-        match = runner.VALUE.match(line)
-        if match and match[1].lower() == name:
-            found.append(float(match[2]))
-    return found
-
-
 def read_sample(text, where="the run", number=0, trim_bits=5, offset_bits=6):
     """One integrator_ac log: its codes and figures, or StudyError for anything that voids it."""
     try:
@@ -51,7 +41,7 @@ def read_sample(text, where="the run", number=0, trim_bits=5, offset_bits=6):
     if values["delvto_before_mv"] != values["delvto_after_mv"]:
         raise StudyError(f"{where}: delvto moved from {values['delvto_before_mv']:g} mV to {values['delvto_after_mv']:g} mV "
                          f"during the search, so the sample was not kept")
-    ugfs = printed(text, "ugf_mhz")
+    ugfs = runner.printed(text, "ugf_mhz")
     if len(ugfs) != len(LOADS):
         raise StudyError(f"{where}: the log has {len(ugfs)} ugf_mhz values, not {len(LOADS)} ({' and '.join(LOADS)})")
     return Sample(number, codes, values["delvto_after_mv"], values["gout_us"], values["dc_gain_db"], tuple(ugfs),

@@ -53,7 +53,6 @@ NETWORK_PROBES = {"network_nfet_gm_us": "@m.xi.x5_1.xmn1.msky130_fd_pr__nfet_01v
 METERS = ("core_rail_ma", "integrator_vdd_ma", "supply_ma", *NETWORK_PROBES)
 AC_FIGURES = ("ugf_mhz", "gout_us", "dc_gain_db", "trim_step_us", "vgm_v", *calibration.CODES, *METERS)
 HOLD_FIGURES = ("held_ratio", "held_mv", "leaky_mv", "held_core_ratio", "ugf_mhz", "dc_gain_db", *calibration.CODES)
-UGF = re.compile(r"^\s*ugf_mhz\s*=\s*(\S+)\s*$", re.M)
 
 
 class StudyError(ValueError):
@@ -183,12 +182,13 @@ def screened(text, trim_bits):
 
 def ugfs(text):
     """The two UGFs of an integrator_ac log in MHz, with no load and with the load."""
-    words = UGF.findall(text)
-    if len(words) != 2:
-        raise StudyError(f"the log prints ugf_mhz {len(words)} times, not twice")
-    if bad := [word for word in words if not runner.NUMBER.fullmatch(word)]:
-        raise StudyError(f"ugf_mhz = {bad[0]} is not a number")
-    return tuple(float(word) for word in words)
+    try:
+        found = runner.printed(text, "ugf_mhz")
+    except runner.RunError as error:
+        raise StudyError(str(error)) from None
+    if len(found) != 2:
+        raise StudyError(f"the log prints ugf_mhz {len(found)} times, not twice")
+    return tuple(found)
 
 
 def first_negative(gouts):

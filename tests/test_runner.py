@@ -63,6 +63,17 @@ def test_log_values():
     assert runner.read_log("gm_us = 8.8e+02\nNote: no error here = at all\n  points = 201\n") == {"gm_us": 880.0, "points": 201.0}
 
 
+def test_printed_keeps_every_value_in_order():
+    text = "ugf_mhz = 7.2e+02\ngout_us = 77.8\nUGF_MHZ = 680.5\n"
+    assert runner.printed(text, "ugf_mhz") == [720.0, 680.5]
+    assert runner.printed(text, "dc_gain_db") == []
+
+
+def test_printed_garbled_value_fails():
+    with pytest.raises(runner.RunError, match="ugf_mhz = 6.8o5e\\+02 is not a number"):
+        runner.printed("ugf_mhz = 7.2e+02\nugf_mhz = 6.8o5e+02\n", "ugf_mhz")
+
+
 def test_pool_and_serial_agree(tmp_path):
     runs = [runner.Run(f"r{n}", GOOD.replace("1.5", str(n)), expect=("current_ma",)) for n in range(1, 5)]
     serial = runner.run(runs, tmp_path / "serial", workers=1)
