@@ -128,7 +128,7 @@ The integrator plan was revised after the first cut and the review above (two fo
      - every corner: a stress rule that limits every pair of terminals to 1.98 V, the body included, cannot be met by a bootstrapped switch, whose gate sits 2.14 V (slow_cold) to 2.35 V (fast_cold) above its body. The clamp's recharge was checked at slow_cold only, but the low-stress cell of the study recharged slowest at slow_hot (17.2 ns, against 9.4 ns of open time).
      - blocks the integrator layout
      - The rule limits gate to source, gate to drain and drain to source while the channel is on, and gate to body while it is off, with an edge overshoot of at most 100 mV for at most 100 ps. The recharge is checked at all five corners.
-     - the switch issue (issue 17): two design rows of the switch stress at every corner and the recharge time at every corner
+     - design_switch_stress, design_switch_junction and design_clamp_recharge on integrator_hold at every corner (Device ratings in ``integrator.rst``). The junction and recharge rows hold on the schematic. The stress row holds at typical and at the slow corners and misses at fast_cold and fast_hot by up to 43 mV, where the clock generator's nodes overshoot vdd (1.98 V) for longer than 100 ps; it stands in ``signoff/pending`` with that figure
    * - DR21
      - CI on 2 cores: the calibration order (code 0, offset, gain bisection, offset again) runs 26 transients a search, not ten. About 70 searches (integrator_ac at five corners and 30 samples, integrator_hold, the correlator's offset bench) make about 1,800 transients, 30 of the 40 minutes at 2 core-seconds each, before the model loads (about 5.7 s a deck), DRC, LVS and extraction.
      - blocks CI

@@ -119,14 +119,30 @@ Clock generator
 
 The cell clocks makes three drives from the integrate and reset inputs: on, high while the core integrates onto the outputs, off, its non-overlapping complement, and rst, the drive of the reset switch. In the integrator (XCK) they drive the hold switches (net hold), the clamp (net clamp) and the reset switch (net rst).
 
-on is the NOR of not(integrate and not reset) and the delayed off and rst, off is the NOR of (integrate and not reset) and the delayed on, and rst is the NOR of not reset and the delayed on. A drive therefore rises only after the drives that touch its node have fallen and their delayed copies have followed, and two inverters of long fingers (0.42/0.5 um and 0.84/0.5 um) in each feedback path set the dead time. Each drive leaves through two inverters, the second of three fingers of 0.84/0.15 um and 1.68/0.15 um.
+on is the NOR of not(integrate and not reset) and the delayed off and rst, off is the NOR of (integrate and not reset) and the delayed on, and rst is the NOR of not reset and the delayed on. A drive therefore rises only after the drives that touch its node have fallen and their delayed copies have followed, and two inverters in each feedback path set the dead time. The delay inverters are of logic fingers (0.42/0.15 um and 0.84/0.15 um), and each of their outputs carries an nfet gate capacitor to vss and a pfet gate capacitor to vdd of 1/1 um, so that the delay comes from capacitance rather than from long channels. Each drive leaves through two inverters, the second of three fingers of 0.84/0.15 um and 1.68/0.15 um, except that rst's nfet is one finger. In the NAND that makes ab, integrate drives the lower nfet and not reset the upper one.
 
 ``benches/clocks_frame.sp`` runs two 40 ns frames with 50 fF on each drive, the first with the inputs of the specification's frame and the second with integrate rising 0.5 ns before reset falls, and prints the six dead times under one name, each from one drive's fall through a fifth of vdd to the next drive's rise through it. design_dead_time holds every one of them at 100 ps or more. ``signoff sim signoff/correlator.toml clocks_frame --schematic`` (2026-12-22, before this commit) gave 221 ps (fast_cold, between on and off) as the least, and an on pulse of 9.51 ns (slow_cold) to 9.80 ns (fast_cold) for the 10 ns integrate input. ``tests/test_clocks.py`` drives the same measurement lines from a stand-in with known edges: 99 ps and 101 ps are read within 0.5 ps, and a missing edge voids the run.
+
+These choices come from the device ratings (Device ratings, below). The earlier delay inverters of 0.42/0.5 um and 0.84/0.5 um made slow edges, and the Miller current of those edges drove their own outputs and the next stages' nodes up to 0.27 V past the rails. With integrate on the upper nfet of the NAND, the fall of not reset left the node between the two nfets floating and kicked it up to 0.35 V below vss. In the integrator, an rst driver of three nfet fingers took rst 0.17 V below vss at fast_cold under the reset switch's gates, against 0.04 V with one finger (integrator_hold, two trial runs before this commit), so rst falls through one finger of 0.84/0.15 um.
+
+``studies/clock_stress.txt`` runs the cell alone in ``benches/clocks_frame.sp`` at the five corners and reads every transistor's stress from the waveforms. Delay inverters of 0.3 um without loads cut the least dead time to 66 ps, and of 0.15 um without loads to -9 ps (fast_hot), below design_dead_time. Moving the gate capacitors between the two delay nodes, or sizing them from 1/1 um to 3/1 um, changed the stress at the fast corners by at most 6 mV. A pfet stack order with the fast input next to the output, tried on the three NORs in a run of the same study before the reset driver was changed, made things worse (2.44 V and 0.51 V of forward bias at fast_cold, because the inner nodes of the stacks then float when the slow inputs are high) and was not kept.
+
+=========  ====================  ====================  ====================  ====================
+corner     dead time, fb1b65c    dead time, built      stress, fb1b65c       stress, built
+=========  ====================  ====================  ====================  ====================
+typical    327 ps                246 ps                1.994 V, 0.323 V      1.842 V, 0.110 V
+slow_hot   479 ps                354 ps                1.799 V, 0.292 V      1.672 V, 0.111 V
+slow_cold  501 ps                454 ps                1.853 V, 0.337 V      1.649 V, 0.124 V
+fast_cold  221 ps                180 ps                2.190 V, 0.350 V      2.021 V, 0.106 V
+fast_hot   254 ps                150 ps                2.170 V, 0.291 V      2.039 V, 0.098 V
+=========  ====================  ====================  ====================  ====================
+
+The stress columns give the largest figure of any transistor under the rating rule and the largest forward bias. At the fast corners the built cell stays above 1.98 V by up to 59 mV. Its peak there is the series pfet of off's NOR whose gate is the delayed on, at 2.12 V, where the inner node of the stack overshoots vdd by about 0.1 V as a rises while the delayed on is still below vss, and the pfet gate capacitors of the delay nodes, which sit below vss for longer than 100 ps after each fall. At vdd = 1.98 V every such excursion counts in full, and none of the nine cells of the study brought the fast corners under 2.016 V.
 
 Hold switch
 -----------
 
-The hold switches K1 (XHP, XHN) and the clamp (XCL) are instances of boot_switch, an nfet of two 4/0.15 um fingers from its terminal a to b whose gate is bootstrapped from a. While on is low, recharge (on inverted and delayed by two inverters of 0.42/0.5 um and 0.84/0.5 um) holds the bottom plate of a 10 um square MIM capacitor at vss, and a pfet charges the top plate to vdd. When on rises, a pfet connects the top plate to the gate, recharge falls, and an nfet of 0.42 um driven by the gate lifts the bottom plate to a, so that the gate sits above a by the capacitor's voltage after it has shared its charge with the gate, 1.44 V (slow_cold) to 1.65 V (fast_hot) (``hold_plates_v`` of integrator_ac). When on falls, the gate is pulled to vss through an nfet cascode whose gate is on vdd. The three pfets on the top plate (the charger, the plate inverter's pfet and the pass pfet) have their wells on the top plate. The hold switches are bootstrapped from the core nodes, and the clamp from core_n. The sizes are under ``[boot_switch]`` in ``sial_integrator/cells.toml``.
+The hold switches K1 (XHP, XHN) and the clamp (XCL) are instances of boot_switch, an nfet of two 4/0.15 um fingers from its terminal a to b whose gate is bootstrapped from a. While on is low, off holds the bottom plate of an 11.4 um square MIM capacitor at vss through an nfet of 1.5/0.5 um, and a pfet of 4/0.15 um, driven from an inverter between the plates, charges the top plate to vdd. When on rises, the lift nfet (0.75/0.15 um, gate on) takes the bottom plate to a, and the pass pfet connects the top plate to the gate through a cascode pfet whose gate is the bottom plate, and an nfet of 0.42 um driven by the gate holds the bottom plate on a. The gate then sits above a by the capacitor's voltage after it has shared its charge with the gate. When on falls, the gate is pulled to vss through an nfet cascode whose gate is on vdd, before the long pull-down has moved the plates, and the pass pfet's cascode keeps the pass pfet within one plate voltage meanwhile. The four pfets on the top plate (the charger, the plate inverter's pfet, the pass pfet and its cascode) have their wells on the top plate. The hold switches are bootstrapped from the core nodes, and the clamp from core_n. The sizes are under ``[boot_switch]`` in ``sial_integrator/cells.toml``.
 
 The form was chosen with two studies, both on schematic copies of the core without a hold switch at the calibrated codes of slow_cold (8) and fast_hot (26) with ideal drives of 50 ps edges, which compare the two forms of the plan over a 40 ns frame with an input that would integrate to 200 mV.
 
@@ -144,7 +160,9 @@ The series form of the study is an nfet of two 4/0.15 um fingers a side between 
 
 The series form is chosen. The rail-switched core misses the droop row at both corners: at slow_cold the ties move the output common mode and step the held value, and at fast_hot the switched-off network still loads each held node with 5.7 uS to 15 uS of subthreshold conduction, which no tie level cured. Its rail also moves by more than the 20 mV of the plan, and the ties pull vtrip, the sampler's reference, by more than 100 mV. In the series form only the switch, the MIM and the load hold the result, and the MIM of this design (276 fF to 357 fF over the corners) is far larger than the 23 fF to 73 fF that the plan assumed, so the channel charge is small. Half-size dummies then make the differential error worse (1.63 % and 1.85 %), because once the clamp pulls the transconductor outputs together both dummy gates sit at one level, and the built form leaves them out.
 
-The built cell does not yet keep to the usual rules of a bootstrapped switch. Alone, with on driven by edges of 50 ps and 100 ps (``studies/boot_switch_stress.txt``), 10 of its 18 devices are on with more than vdd + 10 mV from gate to source or drain, by up to 359 mV and for up to 686 ps after an edge of on, and junctions are forward biased by up to 359 mV. The worst are the two delay inverters and the bottom-plate pull-down, whose nodes the edges drive past the rails through the gate-drain capacitance, and the charging pfet's well, which the top plate takes below vdd by up to 0.32 V (fast_hot) at turn-on and at recharge. A cell without the delay inverters, with a slow bottom-plate pull-down on off and an nfet that lifts the bottom plate to a while on is high, brings these to 85 mV for at most 136 ps and 113 mV of forward bias in the same study. It recharges its capacitor in 5.7 ns to 17.2 ns, though, too slowly for the clamp, which is open for about 9.4 ns a frame, and a well switch for the charging pfet failed in every form tried. The cell stays as it is until this is solved, and its layout should wait for it.
+The cell is built to the device ratings (Device ratings, below). The cell of commit fb1b65c did not keep to them. Alone, with on driven by edges of 50 ps and 100 ps (``studies/boot_switch_stress.txt``, run on that cell), 10 of its 18 devices were on with more than vdd + 10 mV from gate to source or drain, by up to 359 mV and for up to 686 ps after an edge of on, and junctions were forward biased by up to 359 mV. The worst were its two delay inverters and the bottom-plate pull-down, whose nodes the edges drove past the rails through the gate-drain capacitance, and the charging pfet's well. A cell without the delay inverters and with a slow bottom-plate pull-down recharged its capacitor in 5.7 ns to 17.2 ns, too slowly for the clamp. ``studies/boot_switch_design.txt`` runs the cell alone in a hold frame and a clamp frame (on low for 9.4 ns between two high periods) at the five corners with both levels of a and edges of 50 ps and 100 ps, and judges every transistor by the rule of ``sial_integrator.stress``. A fast bottom-plate pull-down (4/0.15 um) recharges in 0.5 ns but takes the pass pfet to 1.996 V as on rises, a gate pull-down to the bottom plate forward-biases the pass pfet's well by 0.51 V, and a late strong pull-down from a slow copy of off is kicked past the rail by the fall of on. The built cell needs no delay, because the gate falls through its cascode before the long pull-down moves the plates, and the cascode on the pass pfet holds that pfet within one plate voltage while the top plate is still high.
+
+Alone, the built cell's largest figure is 1.810 V at typical, 1.685 V at slow_cold, 1.641 V at slow_hot and 1.980 V at both fast corners, its largest forward bias 0.210 V (slow_cold), and its capacitor recharges in 1.16 ns to 3.06 ns (slow_hot) against the 4.7 ns allowed. At fast_cold the figure is 1.98001 V, 6.3 uV over the rating, on the bottom-plate pull-down, the charger and the plate inverter's nfet: the bottom plate settles a few microvolts below vss for a few nanoseconds after each recharge, tighter gmin, reltol, vntol and abstol in a diagnostic run did not change it, and its cause was not found. Against the cell of fb1b65c at 50 ps edges, vgs moves by -19 mV to +14 mV, the switch opens up to 4 ps later, the step of b is 0.4 mV to 2.0 mV smaller, full boost comes within 584 ps at slow_cold, and the cell draws 84 % to 91 % of the earlier supply current. The channel forms later at the fast corners (up to 170 ps after on's midpoint against 70 ps), although full boost comes sooner.
 
 integrator_hold
 ---------------
@@ -153,25 +171,65 @@ integrator_hold
 
 The hold edge is the instant when the p hold switch's gate has fallen a tenth of vdd below its level at 14 ns. The switch is then still closed, so the change from the hold edge contains the pedestal, and the pedestal is printed as well (design review DR6).
 
-==================  ===========================================================================================
-figure              method
-==================  ===========================================================================================
-droop_pct           magnitude of the change of v(out_p) - v(out_n) from the hold edge to 20 ns after it, over
-                    the value at the edge; printed for the calibrated frame and for the mid-scale frame; not
-                    printed (and the run fails) where the held value is under 1 mV
-held_mv             v(out_p) - v(out_n) at the hold edge
-pedestal_mv         the change from the hold edge to 0.5 ns after it
-late_droop_pct      the change from 1 ns to 20 ns after the hold edge, over the held value
-held_core_ratio     the held value over v(core_p) - v(core_n) at the hold edge
-held_ratio          the held value over the leaky integration -2 pi f_u times the integral of the input
-                    weighted by exp(-(t_edge - t) / tau) to the edge, with tau = A / (2 pi f_u)
-held_ideal_ratio    the held value over the ideal integration, -2 pi f_u times the integral of the input
-residue_mv          v(out_p) - v(out_n) at 44 ns, the end of the next frame's reset
-dead_time_ps        from one switch gate (or the reset drive) falling through a fifth of vdd to the next
-                    rising through it: reset to hold, clamp to hold, hold to clamp, hold to reset
-==================  ===========================================================================================
+====================  ===========================================================================================
+figure                method
+====================  ===========================================================================================
+droop_pct             magnitude of the change of v(out_p) - v(out_n) from the hold edge to 20 ns after it, over
+                      the value at the edge; printed for the calibrated frame and for the mid-scale frame; not
+                      printed (and the run fails) where the held value is under 1 mV
+held_mv               v(out_p) - v(out_n) at the hold edge
+pedestal_mv           the change from the hold edge to 0.5 ns after it
+late_droop_pct        the change from 1 ns to 20 ns after the hold edge, over the held value
+held_core_ratio       the held value over v(core_p) - v(core_n) at the hold edge
+held_ratio            the held value over the leaky integration -2 pi f_u times the integral of the input
+                      weighted by exp(-(t_edge - t) / tau) to the edge, with tau = A / (2 pi f_u)
+held_ideal_ratio      the held value over the ideal integration, -2 pi f_u times the integral of the input
+residue_mv            v(out_p) - v(out_n) at 44 ns, the end of the next frame's reset
+dead_time_ps          from one switch gate (or the reset drive) falling through a fifth of vdd to the next
+                      rising through it: reset to hold, clamp to hold, hold to clamp, hold to reset
+clamp_recharge_ns     from the clamp drive falling through half vdd until the clamp's bootstrap capacitor stays
+                      within 1 % of its voltage when the drive next rises through a tenth of vdd
+clamp_open_ns         from the clamp drive falling through half vdd to its rising through it
+clamp_recharge_share  clamp_recharge_ns over clamp_open_ns, at most 0.5 (design_clamp_recharge)
+stress_v              the larger of oxide_v and channel_v, at most 1.98 V (design_switch_stress)
+oxide_v               the largest figure of any transistor of boot_switch and clocks from its gate-source or
+                      gate-drain voltage while its channel is on, or gate-body voltage while it is off
+channel_v             the same from its drain-source voltage while its channel is on
+forward_v             the largest forward bias of any junction of those transistors, at most 0.3 V
+                      (design_switch_junction)
+stress_peak_v         the largest of those voltages with no allowance
+stress_devices        the number of transistors measured
+====================  ===========================================================================================
 
-``tests/test_hold.py`` drives the same deck, with the codes and the small-signal figures given, from a stand-in integrator of piecewise-linear outputs and gates (``tests/cases/integrator_hold_pwl.spice``). It reads a droop of 2.01 % and of 1.99 % in both directions of change, the pedestal, the late droop and the residue within 0.005, the held value against the core's output, both integrations against the trapezoid rule at 0.2 %, and dead times of 99 ps and 101 ps in both orders within 0.5 ps. A hold gate that never falls and a held value of 0.5 mV each fail the run.
+``tests/test_hold.py`` drives the same deck, with the codes and the small-signal figures given, from a stand-in integrator of piecewise-linear outputs and gates (``tests/cases/integrator_hold_pwl.spice``). It reads a droop of 2.01 % and of 1.99 % in both directions of change, the pedestal, the late droop and the residue within 0.005, the held value against the core's output, both integrations against the trapezoid rule at 0.2 %, and dead times of 99 ps and 101 ps in both orders within 0.5 ps. A hold gate that never falls and a held value of 0.5 mV each fail the run. The stand-in's clamp bootstrap ramps linearly from 0.8 vdd back to vdd, and the bench reads its recharge within 1 ps of 0.95 of the ramp's time and its share of the open time as 0.501 and 0.499 in two runs. One transistor across the stand-in's clamp plates reads 2.0 V of oxide stress and 1.8 V of channel stress, the gate and plate levels given.
+
+Device ratings
+--------------
+
+The transistors of boot_switch and clocks must stay within the ratings of the 1.8 V devices. No transistor may have more than 1.98 V from gate to source, gate to drain or drain to source while its channel is on, or from gate to body while it is off, except an edge overshoot of at most 100 mV that lasts at most 100 ps, and no junction may be forward-biased by more than 0.3 V. A channel counts as on where the gate is beyond the channel end nearer the source by more than the model's vth at that instant.
+
+integrator_hold measures this over the calibrated frame, from 1 ns to its end. ``sial_integrator.stress`` reads the integrator's netlist, follows XHP, XHN, XCL and XCK into boot_switch and clocks, and writes the measurement lines for every transistor it reaches, so that a transistor added to either cell is measured without an edit to the bench. The lines interpolate the frame's waveforms onto a 1 ps grid. A transistor's figure is the larger of its peak less 100 mV and the highest level that it holds through 100 ps (the least over 101 consecutive points of the grid). An excursion above 1.98 V therefore passes only if it stays within 100 mV and lasts at most 100 ps. Forward bias is the body's excess over the lower channel end for an nfet, and for a pfet the higher channel end's excess over the well and the substrate's excess over a well that is not on vdd. The bench echoes the transistor that sets each figure. A waveform that cannot be read leaves its transistor at 1e9 V, so the row fails as well as the run.
+
+``tests/test_stress.py`` drives the same lines from a stand-in of two nfets and a pfet (``tests/cases/stress_stand_in.spice``). An overshoot of 101 mV lasting 50 ps reads 1.981 V and one of 99 mV reads 1.979 V, from the gate while on, from the drain while on and from the gate while off, and forward biases of 301 mV and 299 mV read within 0.3 mV, a pfet's drain over its well included. An excursion to 2.03 V lasting 101 ps above 1.98 V reads 2.03 V, and one lasting 99 ps reads 1.93 V, its peak less 100 mV. The worse of two nfets sets the figure and is echoed in both orders, a transistor with a missing waveform fails the run and reads 1e9 V, and the same waveforms read in Python by ``stress.evaluate`` agree within 1 mV. A bench whose device list lacks a transistor of the netlists fails ``stress.check``, and the committed bench is checked against the cells. The bench itself, run at typical with the codes of its calibration there and with the frame's waveforms written out, agrees with a Python search of those waveforms within 5 mV for the largest terminal voltage, the stress figure and the forward bias.
+
+``studies/switch_stress.txt`` runs integrator_hold at the five corners with the switch cell and clock generator of commit fb1b65c and with those built now, and reads each group of transistors from the frame's waveforms. The table gives the stress figure and the forward bias of each group in the calibrated frame (V).
+
+=========  =======  ==============  ==============  ===============
+corner     cells    hold switches   clamp           clock generator
+=========  =======  ==============  ==============  ===============
+typical    fb1b65c  1.966, 0.272    1.954, 0.275    1.953, 0.291
+typical    built    1.806, 0.128    1.802, 0.127    1.832, 0.094
+slow_hot   fb1b65c  1.804, 0.284    1.805, 0.285    1.794, 0.253
+slow_hot   built    1.626, 0.133    1.623, 0.092    1.665, 0.098
+slow_cold  fb1b65c  1.750, 0.231    1.757, 0.238    1.788, 0.315
+slow_cold  built    1.656, 0.166    1.659, 0.131    1.650, 0.139
+fast_cold  fb1b65c  2.588, 0.272    2.436, 0.270    2.142, 0.337
+fast_cold  built    1.984, 0.120    2.003, 0.169    2.003, 0.112
+fast_hot   fb1b65c  2.127, 0.354    2.235, 0.376    2.135, 0.263
+fast_hot   built    1.986, 0.191    1.982, 0.179    2.023, 0.089
+=========  =======  ==============  ==============  ===============
+
+design_switch_junction holds at every corner (at most 0.191 V, against 0.376 V before), and so does design_clamp_recharge (the clamp's bootstrap within 1 % in 1.13 ns to 3.28 ns of 10.28 ns to 10.57 ns of open time, a share of 0.31 at most, at slow_hot). design_switch_stress holds at typical and the slow corners and misses at fast_cold (2.003 V) and fast_hot (2.023 V), where vdd is the rating itself. There the clock generator's nodes overshoot (Clock generator, above), and its drives carry the overshoot into the switch cells' input inverters (the clamp's nfet at 2.003 V at fast_cold, the hold switches' at 1.986 V at fast_hot). The row stands in ``signoff/pending`` with these figures.
 
 The sign-off run of this commit's tree (2026-12-22 15:08 UTC) gave:
 

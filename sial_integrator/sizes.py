@@ -224,9 +224,9 @@ def integrator(table=None, cut=None):
 
 
 BOOT_SWITCH_DEVICES = {"switch": "nfet", "recharge_nfet": "nfet", "charge_pfet": "pfet", "plate_nfet": "nfet",
-                       "plate_pfet": "pfet", "follower_nfet": "nfet", "pass_pfet": "pfet", "pass_pull_nfet": "nfet",
-                       "pass_pull_pfet": "pfet", "cascode_nfet": "nfet", "gate_pull_nfet": "nfet", "logic_nfet": "nfet",
-                       "logic_pfet": "pfet", "delay_nfet": "nfet", "delay_pfet": "pfet"}
+                       "plate_pfet": "pfet", "follower_nfet": "nfet", "lift_nfet": "nfet", "pass_pfet": "pfet",
+                       "pass_cascode_pfet": "pfet", "pass_pull_nfet": "nfet", "pass_pull_pfet": "pfet",
+                       "cascode_nfet": "nfet", "gate_pull_nfet": "nfet", "logic_nfet": "nfet", "logic_pfet": "pfet"}
 
 
 @dataclass(frozen=True)
@@ -242,7 +242,8 @@ def boot_switch(table=None):
 
 
 CLOCKS_DEVICES = {"logic_nfet": "nfet", "logic_pfet": "pfet", "delay_nfet": "nfet", "delay_pfet": "pfet",
-                  "driver_nfet": "nfet", "driver_pfet": "pfet"}
+                  "delay_cap_nfet": "nfet", "delay_cap_pfet": "pfet", "driver_nfet": "nfet", "driver_pfet": "pfet",
+                  "reset_driver_nfet": "nfet"}
 
 
 def clocks(table=None):

@@ -28,8 +28,28 @@ FRAMES = ((6.0, 15.4), (46.0, 55.4))
 STOP = 60.0
 STEP = 0.002
 
-# proposed sizes under [boot_switch] in cells.toml, as finger width, fingers and length (um); the delay fets go
-# with the delay inverters, and lift_nfet is new
+# [boot_switch] of cells.toml as committed before the built cell, as finger width, fingers and length (um)
+COMMITTED = {
+    "capacitor_side": 10.0,
+    "switch": (4.0, 2, 0.15),
+    "recharge_nfet": (4.0, 1, 0.15),
+    "charge_pfet": (1.0, 1, 0.15),
+    "plate_nfet": (0.42, 1, 0.15),
+    "plate_pfet": (2.0, 1, 0.15),
+    "follower_nfet": (0.42, 1, 0.15),
+    "pass_pfet": (4.0, 1, 0.15),
+    "pass_pull_nfet": (2.0, 1, 0.15),
+    "pass_pull_pfet": (2.0, 1, 0.15),
+    "cascode_nfet": (4.0, 1, 0.15),
+    "gate_pull_nfet": (4.0, 1, 0.15),
+    "logic_nfet": (1.0, 1, 0.15),
+    "logic_pfet": (2.0, 1, 0.15),
+    "delay_nfet": (0.42, 1, 0.5),
+    "delay_pfet": (0.84, 1, 0.5),
+}
+COMMITTED_KINDS = {name: "pfet" if name.endswith("pfet") else "nfet" for name in COMMITTED if name != "capacitor_side"}
+
+# proposed sizes against COMMITTED; the delay fets go with the delay inverters, and lift_nfet is new
 PROPOSED = {
     "capacitor_side": 12.0,
     "recharge_nfet": (1.0, 1, 2.0),
@@ -48,23 +68,52 @@ def entry(size):
     return {"finger_width": width, "fingers": fingers, "length": length}
 
 
-def proposed_table():
-    sizes_table = sizes.load()
-    cell = dict(sizes_table["boot_switch"])
-    for name, size in PROPOSED.items():
-        cell[name] = size if name == "capacitor_side" else entry(size)
-    return {**sizes_table, "boot_switch": cell}
+def committed_text(cell=None):
+    """The cell as schematic.boot_switch wrote it before the built cell, at the sizes of cell (COMMITTED where None)."""
+    cell = COMMITTED if cell is None else cell
+    fets = {name: sizes.fet(f"boot_switch.{name}", kind, entry(cell[name])) for name, kind in COMMITTED_KINDS.items()}
+    side = cell["capacitor_side"]
+    group, inverter = schematic.group, schematic.cmos_inverter
+    lines = [
+        "* boot_switch: nfet switch from a to b, closed while on is high, its gate bootstrapped from a",
+        "* the cell as committed before the built one, kept by studies/boot_switch_stress.py",
+        ".subckt boot_switch a b on vdd vss",
+        *group("MS", "a", "gate", "b", "vss", fets["switch"]),
+        "* off is on inverted, and recharge follows off through two slow inverters",
+        *inverter("ML", "on", "off", fets["logic_nfet"], fets["logic_pfet"]),
+        *inverter("MD1", "off", "offe", fets["delay_nfet"], fets["delay_pfet"]),
+        *inverter("MD2", "offe", "recharge", fets["delay_nfet"], fets["delay_pfet"]),
+        "* while recharge is high the bottom plate is on vss and the top plate charges to vdd through a pfet whose",
+        "* gate comes from an inverter between the plates, so that it stays within one plate voltage of the top",
+        f"XC top bottom {schematic.MIM} W={side:g} L={side:g}",
+        *group("MB", "bottom", "recharge", "vss", "vss", fets["recharge_nfet"]),
+        *group("MT", "top", "charger", "vdd", "top", fets["charge_pfet"]),
+        *group("MTN", "charger", "pass", "bottom", "vss", fets["plate_nfet"]),
+        *group("MTP", "charger", "pass", "top", "top", fets["plate_pfet"]),
+        "* while on is high pass follows the bottom plate, the top plate drives the gate, and the gate's follower",
+        "* lifts the bottom plate to a",
+        *group("MXK", "pass", "on", "bottom", "vss", fets["pass_pull_nfet"]),
+        *group("MXP", "pass", "on", "vdd", "vdd", fets["pass_pull_pfet"]),
+        *group("MP", "gate", "pass", "top", "top", fets["pass_pfet"]),
+        *group("MI", "a", "gate", "bottom", "vss", fets["follower_nfet"]),
+        "* while on is low the gate falls to vss through a cascode that keeps the pull-down within vdd",
+        *group("MGC", "gate", "vdd", "cascode", "vss", fets["cascode_nfet"]),
+        *group("MGL", "cascode", "off", "vss", "vss", fets["gate_pull_nfet"]),
+        ".ends boot_switch",
+        "",
+    ]
+    return "\n".join(lines)
 
 
 def proposed_text():
-    """schematic.boot_switch at the proposed sizes, with the delay inverters taken out, the bottom plate's pull-down
+    """The committed cell at the proposed sizes, with the delay inverters taken out, the bottom plate's pull-down
     on off and the lift nfet added."""
-    lines = schematic.boot_switch(proposed_table()).splitlines()
+    lines = committed_text({**COMMITTED, **PROPOSED}).splitlines()
     chain = [n for n, line in enumerate(lines) if line.startswith(("XMD1", "XMD2"))]
     pulls = [n for n, line in enumerate(lines) if line.startswith("XMB")]
     followers = [n for n, line in enumerate(lines) if line.startswith("XMI")]
     if not chain or not pulls or not followers or any(" recharge " not in lines[n] for n in pulls):
-        raise StudyError("schematic.boot_switch no longer has the delay inverters, XMB on recharge and XMI this study edits")
+        raise StudyError("committed_text no longer has the delay inverters, XMB on recharge and XMI this study edits")
     lift = sizes.fet("boot_switch.lift_nfet", "nfet", entry(LIFT))
     edited = []
     for number, line in enumerate(lines):
@@ -122,26 +171,31 @@ def pulse(edge):
     return "pwl(" + " ".join(f"{moment:g}n {level}" for moment, level in points) + ")"
 
 
-def bench_text(level, edge, vectors):
+def deck_text(study, level, edge_ps, drive, vectors, stop):
+    """One boot_switch with a driven through SOURCE_OHM and b loaded, on driven by drive, its vectors written out."""
     return "\n".join([
-        f"* boot_switch_stress: a at {level:g} V through {SOURCE_OHM} Ohm, b on {B_LOAD * 1e15:g} fF, {edge * 1e3:g} ps edges",
+        f"* {study}: a at {level:g} V through {SOURCE_OHM} Ohm, b on {B_LOAD * 1e15:g} fF, {edge_ps:g} ps edges",
         "xi a b on vdd 0 boot_switch",
         "vdd vdd 0 {vdd}",
         f"vsource source 0 dc {level:g}",
         f"rsource source a {SOURCE_OHM}",
         f"ca a 0 {A_LOAD * 1e15:g}f",
         f"cb b 0 {B_LOAD * 1e15:g}f",
-        f"von on 0 {pulse(edge)}",
+        f"von on 0 {drive}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(vectors)}",
-        f"tran {STEP:g}n {STOP:g}n 0 {STEP:g}n",
+        f"tran {STEP:g}n {stop:g}n 0 {STEP:g}n",
         f"wrdata vectors.txt {' '.join(vectors)}",
         ".endc",
         ".end",
         "",
     ])
+
+
+def bench_text(level, edge, vectors):
+    return deck_text("boot_switch_stress", level, edge * 1e3, pulse(edge), vectors, STOP)
 
 
 @dataclass(frozen=True)
@@ -228,7 +282,7 @@ class Results:
 
 def study(folder=FOLDER):
     folder = Path(folder)
-    texts = {"present": schematic.boot_switch(), "proposed": proposed_text()}
+    texts = {"present": committed_text(), "proposed": proposed_text()}
     parts = {cell: devices(text) for cell, text in texts.items()}
     paths = {cell: write(folder / "cells" / f"boot_switch_{cell}.spice", text) for cell, text in texts.items()}
     cases = [Case(cell, corner, level, edge) for cell in texts for corner in CORNERS for level in LEVELS for edge in EDGES]
@@ -311,14 +365,13 @@ def device_table(found, cell, corners=("slow_cold", "fast_hot"), edge=EDGES[0]):
 
 
 def change_lines():
-    present = sizes.boot_switch()
-    lines = [f"capacitor_side: {present.capacitor_side:g} um -> {PROPOSED['capacitor_side']:g} um"]
+    lines = [f"capacitor_side: {COMMITTED['capacitor_side']:g} um -> {PROPOSED['capacitor_side']:g} um"]
     for name, size in PROPOSED.items():
         if name == "capacitor_side":
             continue
-        fet = present.fets[name]
+        old_width, old_fingers, old_length = COMMITTED[name]
         width, fingers, length = size
-        lines.append(f"{name}: {fet.fingers} x {fet.finger_width:g}/{fet.length:g} um -> {fingers} x {width:g}/{length:g} um")
+        lines.append(f"{name}: {old_fingers} x {old_width:g}/{old_length:g} um -> {fingers} x {width:g}/{length:g} um")
     width, fingers, length = LIFT
     lines.append(f"lift_nfet (new, XMA from a to the bottom plate, gate on): {fingers} x {width:g}/{length:g} um")
     lines.append(f"{' and '.join(DROPPED)}: dropped with the two delay inverters; XMB's gate moves from recharge to off")
@@ -366,7 +419,7 @@ def main(folder=FOLDER):
           f"{B_LOAD * 1e15:g} fF; on high from "
           f"{FRAMES[0][0]:g} ns to {FRAMES[0][1]:g} ns and from {FRAMES[1][0]:g} ns to {FRAMES[1][1]:g} ns, with "
           f"{' and '.join(f'{edge * 1e3:g}' for edge in EDGES)} ps edges; {STEP * 1e3:g} ps steps; one ngspice thread a run)")
-    print("proposed cell, against cells/boot_switch.spice:")
+    print("proposed cell, against the committed one:")
     print("\n".join(change_lines()))
     print()
     print("Device voltages, worst device of each column over both levels of a and both frames: a channel counts as on "

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from integrator_mismatch import StudyError, read_sample
 from sial_integrator import benches, calibration, decks, runner, schematic, sizes
+from sial_integrator.stress import StressError, read_waveforms
 
 FOLDER = Path("build/studies/hold_series")
 CELLS = ("cells/gm_cell.spice", "cells/gm_trim.spice", "cells/bias.spice")
@@ -251,22 +252,9 @@ def ac_series_bench(text):
 
 def read_vectors(path):
     try:
-        rows = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise StudyError(f"no vectors at {path}") from None
-    if len(rows) < 2:
-        raise StudyError(f"{path} holds no vectors")
-    names = rows[0].split()
-    columns = [[] for _ in names]
-    for number, row in enumerate(rows[1:], 2):
-        words = row.split()
-        if len(words) != len(names):
-            raise StudyError(f"line {number} of {path} has {len(words)} values, not {len(names)}")
-        for column, word in zip(columns, words):
-            if not runner.NUMBER.fullmatch(word):
-                raise StudyError(f"line {number} of {path}: {word} is not a number")
-            column.append(float(word))
-    return dict(zip(names, columns))
+        return read_waveforms(path)
+    except StressError as error:
+        raise StudyError(str(error)) from None
 
 
 def value_at(times, values, moment):

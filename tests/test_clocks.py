@@ -20,8 +20,11 @@ def test_ports_and_devices():
     assert found[0] == ".subckt clocks integrate reset on off rst vdd vss" and found[-1] == ".ends clocks"
     devices = found[1:-1]
     assert all(re.fullmatch(r"X\w+ \w+ \w+ \w+ (vdd|vss) sky130_fd_pr__[np]fet_01v8 L=[\d.]+ W=[\d.]+", line) for line in devices)
-    delay = sizes.clocks()["delay_nfet"]
-    assert sum(1 for line in devices if f"L={delay.length:g} " in line and "nfet" in line) == 6
+    delay, load = sizes.clocks()["delay_nfet"], sizes.clocks()["delay_cap_nfet"]
+    assert sum(1 for line in devices if re.match(rf"XD\w+N1 .* L={delay.length:g} W={delay.finger_width:g}$", line)) == 6
+    # a gate capacitor of each kind on each of the six delay nodes, its channel ends on the rail
+    assert sum(1 for line in devices if re.match(rf"XC\w+N1 vss \w+ vss vss \S+ L={load.length:g} ", line)) == 6
+    assert sum(1 for line in devices if re.match(r"XC\w+P1 vdd \w+ vdd vdd ", line)) == 6
 
 
 def test_nor_stack_widened_by_its_height():

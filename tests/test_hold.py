@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from sial_integrator import benches, calibration, decks, runner, schematic, sizes
+from sial_integrator import benches, calibration, decks, runner, schematic, sizes, stress
 
 ROOT = Path(__file__).parent.parent
 CELLS = [ROOT / "cells" / f"{cell}.spice" for cell in ("gm_cell", "bias")]
@@ -17,12 +17,17 @@ VDD = 1.8
 GATE_HIGH = 2.0
 HELD = -0.2
 PEDESTAL = 0.5e-3
-FIGURES = ("droop_pct", "held_mv", "held_ratio", "mid_scale_held_mv")
+FIGURES = ("droop_pct", "held_mv", "held_ratio", "mid_scale_held_mv", "clamp_recharge_share", "stress_v")
+# the stand-in's clamp drive falls at 5.318 ns and rises at 15.523 ns with the default dead times (150 ps), and at
+# 5.369 ns and 15.474 ns with 99 ps and 101 ps; its bootstrap comes within 1 % of vdd after 0.95 of its ramp
+OPEN_NS = {"grow_over": 15.474 - 5.369, "grow_under": 15.523 - 5.318}
+RECHARGE_NS = {"grow_over": 0.501 * OPEN_NS["grow_over"] / 0.95, "grow_under": 0.499 * OPEN_NS["grow_under"] / 0.95}
 
 
 def stand_in(folder, name, **params):
     bench = Path(folder) / "integrator_hold.sp"
-    bench.write_text(benches.text("integrator_hold", codes=CODES, linear=LINEAR))
+    devices = stress.fets([STAND_IN.read_text()], [benches.instance_line()], cells=("stand_fet",))
+    bench.write_text(benches.text("integrator_hold", codes=CODES, linear=LINEAR, devices=devices))
     return runner.Run(name, decks.bench(bench, decks.corner("typical"), [*CELLS, STAND_IN], **params), FIGURES)
 
 
@@ -33,8 +38,9 @@ def printed(result, name):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("hold")
-    jobs = [stand_in(folder, "grow_over", droop=0.0201, dead2="99p", dead3="101p"),
-            stand_in(folder, "grow_under", droop=0.0199),
+    jobs = [stand_in(folder, "grow_over", droop=0.0201, dead2="99p", dead3="101p",
+                     recharge=f"{RECHARGE_NS['grow_over']:.6f}n"),
+            stand_in(folder, "grow_under", droop=0.0199, recharge=f"{RECHARGE_NS['grow_under']:.6f}n"),
             stand_in(folder, "decay_over", droop=-0.0201, dead2="101p", dead3="99p"),
             stand_in(folder, "decay_under", droop=-0.0199),
             stand_in(folder, "missing", fall=0),
@@ -102,6 +108,27 @@ def test_dead_times_just_under_and_over_in_both_orders(runs):
     assert over[0] == pytest.approx(1169, abs=1)
 
 
+@pytest.mark.parametrize("name", ["grow_over", "grow_under"])
+def test_clamp_recharge_against_its_ramp(runs, name):
+    result = runs[name]
+    assert result.values["clamp_open_ns"] == pytest.approx(OPEN_NS[name], abs=1e-3)
+    assert result.values["clamp_recharge_ns"] == pytest.approx(0.95 * RECHARGE_NS[name], abs=1e-3)
+    share = result.values["clamp_recharge_share"]
+    assert share == pytest.approx(0.501 if name == "grow_over" else 0.499, abs=2e-4)
+    assert (share > 0.5) == (name == "grow_over")
+
+
+def test_stress_of_the_stand_in_transistor(runs):
+    # on from the clamp gate at 2.0 V over the bottom plate at 0 V, with the top plate at most 1.8 V
+    result = runs["grow_under"]
+    assert result.values["stress_devices"] == 1
+    assert result.values["oxide_v"] == pytest.approx(2.0, abs=1e-3)
+    assert result.values["channel_v"] == pytest.approx(1.8, abs=1e-3)
+    assert result.values["stress_peak_v"] == pytest.approx(2.0, abs=1e-3)
+    assert abs(result.values["forward_v"]) < 1e-3
+    assert "oxide set by xi.xcl.xf.xm" in result.log.read_text()
+
+
 def test_missing_hold_edge_voids_the_run(runs):
     assert not runs["missing"].ok and "hold_edge" in runs["missing"].error
 
@@ -141,7 +168,7 @@ def test_boot_switch_bodies_and_ports():
     devices = [line.split() for line in found[1:-1]]
     # the pfets that the top plate lifts above vdd have their wells on the top plate; every other well is on vdd
     wells = {words[0]: words[4] for words in devices if words[5].endswith("pfet_01v8")}
-    assert {name for name, well in wells.items() if well == "top"} == {"XMT1", "XMTP1", "XMP1"}
+    assert {name for name, well in wells.items() if well == "top"} == {"XMT1", "XMTP1", "XMP1", "XMPC1"}
     assert all(well in ("top", "vdd") for well in wells.values())
     assert all(words[4] == "vss" for words in devices if words[5].endswith("nfet_01v8"))
     size = sizes.boot_switch()

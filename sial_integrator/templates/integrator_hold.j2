@@ -2,6 +2,11 @@
 {% import "linear.j2" as parts with context -%}
 {#- the measurement lines of one frame; full prints every figure, otherwise only the droop and the held value -#}
 {% macro frame_run(full) -%}
+{% if full %}
+{% for line in stress_saved %}
+{{ line }}
+{% endfor %}
+{% endif %}
 tran {{ frame.step }} {{ frame.stop }}n 0 {{ frame.most_step }}
 let vd = v(out_p) - v(out_n)
 
@@ -79,6 +84,29 @@ let dead_time_ps = (clamp_rise - hold_fall) * 1e12
 print dead_time_ps
 let dead_time_ps = (rst_rise - hold_fall) * 1e12
 print dead_time_ps
+
+* the clamp's bootstrap recharges while the clamp is open: the time from its drive falling through half vdd until
+* its capacitor stays within {{ frame.recharged_share * 100 }} % of the voltage that it has when the drive next rises through a tenth
+* of vdd, against the time between the drive's half-vdd crossings
+let clamp_drive = v(xi.clamp) - 0.5 * hi
+let clamp_start = v(xi.clamp) - 0.1 * hi
+meas tran clamp_open when clamp_drive=0 fall=1
+meas tran clamp_close when clamp_drive=0 rise=1
+meas tran clamp_closing when clamp_start=0 rise=1
+set clamp_open = "$&clamp_open"
+set clamp_closing = "$&clamp_closing"
+let bootstrap = v(xi.xcl.top) - v(xi.xcl.bottom)
+meas tran bootstrap_final find bootstrap at=$clamp_closing
+let bootstrap_band = abs(bootstrap - bootstrap_final) - {{ frame.recharged_share }} * bootstrap_final
+meas tran recharged when bootstrap_band=0 cross=last from=$clamp_open to=$clamp_closing
+let clamp_recharge_ns = (recharged - clamp_open) * 1e9
+let clamp_open_ns = (clamp_close - clamp_open) * 1e9
+let clamp_recharge_share = clamp_recharge_ns / clamp_open_ns
+print clamp_recharge_ns clamp_open_ns clamp_recharge_share
+
+{% for line in stress_lines %}
+{{ line }}
+{% endfor %}
 {% else %}
 let mid_scale_held_mv = held * 1e3
 print mid_scale_held_mv

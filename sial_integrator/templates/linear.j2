@@ -1,7 +1,7 @@
 {#- bench parts shared by the integrator's benches: the codes, the keep sources of the hold bootstraps, and
     the op and ac about the symmetric state -#}
 {% macro instance() -%}
-xi in_p in_n out_p out_n vtrip integrate reset {% for bit in range(trim_bits) %}trim{{ bit }} {% endfor %}{% for bit in range(offset_bits + 1) %}offset{{ bit }} {% endfor %}ioffset vgm vdd 0 integrator
+{{ instance_line }}
 {%- endmacro %}
 
 {% macro code_sources() -%}
