@@ -55,7 +55,7 @@ The offset trim copies ioffset into a pfet diode of seven fingers of 2/0.5 um (X
 Calibration
 -----------
 
-The benches calibrate the core as the chip would: trim[4:0] and offset[6:0] are DC sources in the bench that the control section changes with ``alter``, without ``reset``, and every search step is a short transient from reset. In each transient integrate is high and reset falls at 0.1 ns, so that the clock generator opens the reset switch and the clamp and then closes the hold switches. A differential input pulse of 12 mV from 0.8 ns to 1.1 ns sets the start, and the differential output is read at 2.3 ns (the start) and 6.3 ns (the end). The clamp's gate is below 0.1 V by 0.41 ns (fast_cold) to 0.69 ns (slow_hot) into the transient, and the hold switches' gates are within 1 % of their bootstrapped level by 2.2 ns at every corner (at the calibrated codes), so the pulse charges the core nodes alone and the output is read with the capacitors connected. A pulse after the hold switches had closed (2.3 ns to 2.6 ns) came too late: a latched core ran away on its core nodes from the clamp's opening, both runs of a pair started 140 mV to 460 mV to one side, and the search at slow_cold called code 26 where code 10 latches. The template ``sial_integrator/templates/calibration.j2`` holds the search, and ``sial_integrator.benches`` writes it into every calibrated bench.
+The benches calibrate the core as the chip would: trim[4:0] and offset[6:0] are DC sources in the bench that the control section changes with ``alter``, without ``reset``, and every search step is a short transient from reset. In each transient integrate is high and reset falls at 0.1 ns, so that the clock generator opens the reset switch and the clamp and then closes the hold switches. A differential input pulse of 12 mV from 0.8 ns to 1.1 ns sets the start, and the differential output is read at 2.3 ns (the start) and 6.3 ns (the end). The clamp's gate is below 0.1 V by 0.41 ns (fast_cold) to 0.69 ns (slow_hot) into the transient, and the hold switches' gates are within 1 % of their bootstrapped level by 2.2 ns at every corner (at the calibrated codes, measured with the switch cell and clock generator of commit fb1b65c, not repeated on today's cells, which calibrate to the same codes at every corner), so the pulse charges the core nodes alone and the output is read with the capacitors connected. A pulse after the hold switches had closed (2.3 ns to 2.6 ns) came too late: a latched core ran away on its core nodes from the clamp's opening, both runs of a pair started 140 mV to 460 mV to one side, and the search at slow_cold called code 26 where code 10 latches. The template ``sial_integrator/templates/calibration.j2`` holds the search, and ``sial_integrator.benches`` writes it into every calibrated bench.
 
 1. Code 0 is run from +V0 and from -V0 with the offset trim off. The core is called latched when the two runs end further apart than they started. If code 0 latches, no code is stable, and the codes are reported as zero and measured there. An offset search on a latched core would leave a large trim current that pushes both later runs the same way and hides their spread, which the planted fault showed at slow_cold.
 2. The offset trim is set at gain code 0 by the sign of the drift from a zero start with both inputs at zero. The sign bit opposes the first drift, and each magnitude bit from the top is kept while the drift keeps its sign (seven runs).
@@ -121,7 +121,7 @@ The cell clocks makes three drives from the integrate and reset inputs: on, high
 
 on is the NOR of not(integrate and not reset) and the delayed off and rst, off is the NOR of (integrate and not reset) and the delayed on, and rst is the NOR of not reset and the delayed on. A drive therefore rises only after the drives that touch its node have fallen and their delayed copies have followed, and two inverters in each feedback path set the dead time. The delay inverters are of logic fingers (0.42/0.15 um and 0.84/0.15 um), and each of their outputs carries an nfet gate capacitor to vss and a pfet gate capacitor to vdd of 1/1 um, so that the delay comes from capacitance rather than from long channels. Each drive leaves through two inverters, the second of three fingers of 0.84/0.15 um and 1.68/0.15 um, except that rst's nfet is one finger. In the NAND that makes ab, integrate drives the lower nfet and not reset the upper one.
 
-``benches/clocks_frame.sp`` runs two 40 ns frames with 50 fF on each drive, the first with the inputs of the specification's frame and the second with integrate rising 0.5 ns before reset falls, and prints the six dead times under one name, each from one drive's fall through a fifth of vdd to the next drive's rise through it. design_dead_time holds every one of them at 100 ps or more. ``signoff sim signoff/correlator.toml clocks_frame --schematic`` (2026-12-22, before this commit) gave 221 ps (fast_cold, between on and off) as the least, and an on pulse of 9.51 ns (slow_cold) to 9.80 ns (fast_cold) for the 10 ns integrate input. ``tests/test_clocks.py`` drives the same measurement lines from a stand-in with known edges: 99 ps and 101 ps are read within 0.5 ps, and a missing edge voids the run.
+``benches/clocks_frame.sp`` runs two 40 ns frames with 50 fF on each drive, the first with the inputs of the specification's frame and the second with integrate rising 0.5 ns before reset falls, and prints the six dead times under one name, each from one drive's fall through a fifth of vdd to the next drive's rise through it. design_dead_time holds every one of them at 100 ps or more. The sign-off run of this commit's tree (2026-12-22 21:47 UTC) gave 150 ps (fast_hot) as the least, and an on pulse of 9.55 ns (slow_cold) to 9.82 ns (fast_hot) for the 10 ns integrate input. ``tests/test_clocks.py`` drives the same measurement lines from a stand-in with known edges: 99 ps and 101 ps are read within 0.5 ps, and a missing edge voids the run.
 
 These choices come from the device ratings (Device ratings, below). The earlier delay inverters of 0.42/0.5 um and 0.84/0.5 um made slow edges, and the Miller current of those edges drove their own outputs and the next stages' nodes up to 0.27 V past the rails. With integrate on the upper nfet of the NAND, the fall of not reset left the node between the two nfets floating and kicked it up to 0.35 V below vss. In the integrator, an rst driver of three nfet fingers took rst 0.17 V below vss at fast_cold under the reset switch's gates, against 0.04 V with one finger (integrator_hold, two trial runs before this commit), so rst falls through one finger of 0.84/0.15 um.
 
@@ -231,7 +231,7 @@ fast_hot   built    1.986, 0.191    1.982, 0.179    2.023, 0.089
 
 design_switch_junction holds at every corner (at most 0.191 V, against 0.376 V before), and so does design_clamp_recharge (the clamp's bootstrap within 1 % in 1.13 ns to 3.28 ns of 10.28 ns to 10.57 ns of open time, a share of 0.31 at most, at slow_hot). design_switch_stress holds at typical and the slow corners and misses at fast_cold (2.003 V) and fast_hot (2.023 V), where vdd is the rating itself. There the clock generator's nodes overshoot (Clock generator, above), and its drives carry the overshoot into the switch cells' input inverters (the clamp's nfet at 2.003 V at fast_cold, the hold switches' at 1.986 V at fast_hot). The row stands in ``signoff/pending`` with these figures.
 
-The sign-off run of this commit's tree (2026-12-22 15:08 UTC) gave:
+``signoff run signoff/correlator.toml --only spec`` on this commit's tree (2026-12-22 21:47 UTC) gave:
 
 .. list-table::
    :header-rows: 1
@@ -252,76 +252,76 @@ The sign-off run of this commit's tree (2026-12-22 15:08 UTC) gave:
    * - typical
      - 10
      - 706
-     - 0.36
-     - 0.31
-     - +0.71
-     - 0.0003
-     - -196.1
-     - 1.002
-     - 0.989
-     - 0.858
-     - -1.4
-     - 326
+     - 0.37
+     - 0.22
+     - +0.72
+     - 0.0001
+     - -195.5
+     - 1.006
+     - 0.986
+     - 0.856
+     - +1.4
+     - 348
    * - slow_hot
      - 6
      - 567
-     - 0.30
+     - 0.19
      - 0.002
-     - +0.58
+     - +0.37
      - 0.0001
-     - -190.8
-     - 1.005
-     - 0.966
-     - 0.838
-     - -0.9
-     - 497
+     - -190.1
+     - 1.010
+     - 0.963
+     - 0.835
+     - +0.5
+     - 522
    * - slow_cold
      - 5
      - 464
-     - 0.004
-     - 0.15
-     - -0.01
-     - 0.0007
-     - -197.8
-     - 1.005
-     - 0.997
-     - 0.907
-     - -139.5
-     - 498
+     - 0.12
+     - 0.13
+     - +0.24
+     - 0.0000
+     - -198.7
+     - 1.008
+     - 1.001
+     - 0.911
+     - -117.6
+     - 568
    * - fast_cold
      - 14
-     - 892
-     - 0.28
-     - 0.05
-     - +0.54
-     - 0.0001
-     - -190.4
-     - 1.001
-     - 0.963
-     - 0.740
-     - -1.4
-     - 215
+     - 891
+     - 0.27
+     - 0.08
+     - +0.50
+     - 0.0002
+     - -189.1
+     - 1.008
+     - 0.958
+     - 0.736
+     - +1.4
+     - 275
    * - fast_hot
      - 18
      - 782
-     - 0.24
-     - 0.04
-     - +0.46
-     - 0.0001
-     - -192.9
-     - 1.005
-     - 0.972
-     - 0.825
-     - -0.8
-     - 261
+     - 0.37
+     - 0.19
+     - +0.72
+     - 0.0002
+     - -192.4
+     - 1.010
+     - 0.970
+     - 0.822
+     - -1.2
+     - 254
 
-hold_droop therefore holds at every corner on the schematic, with at most 0.36 % at typical against 2 %. Nearly all of it is the pedestal (up to 0.71 mV, toward zero), and from 1 ns after the edge the held value moves by at most 0.001 %. The pedestal has not been split into the core's decay while the switch opens, the channel charge and the clamp's closing. The offset code found was 0 at every corner. With the offset at mid-scale the held value is -405 mV to -951 mV, past the full scale, and the droop stays at or below 0.31 %.
+hold_droop therefore holds at every corner on the schematic, with at most 0.37 % (fast_hot) against 2 %. Nearly all of it is the pedestal (up to 0.72 mV, toward zero), and from 1 ns after the edge the held value moves by at most 0.001 %. The pedestal has not been split into the core's decay while the switch opens, the channel charge and the clamp's closing. The offset code found was 0 at every corner. With the offset at mid-scale the held value is -405 mV to -951 mV, past the full scale, and the droop stays at or below 0.31 %.
 
-The held value is compared with two references. Against the core's own output at the hold edge it is 1.001 to 1.005, so the switch passes the core's result without loss, and design_hold_transfer holds that ratio between 0.95 and 1.05. Against a leaky integration of the same input by a linear core of the measured A and f_u, design_held_band asks for 0.90 to 1.05. The band comes from the clock path and the switch. The core integrates only from the clamp's opening, 0.26 ns to 0.44 ns after the input starts (the clamp's gate through a fifth of vdd at fast_hot and slow_cold), and the leak weights that part of the input by exp(-T / tau), which takes 2 % to 3 % off the held value of a linear core. The remaining 7 % below the band's lower edge is left for the switch and the kicks of the clamp and hold edges, so that the compression of about 12 % that design review DR5 predicts for a lagging switch fails the row. Above 1, the band allows for the 20 points a decade of the AC run that finds f_u.
+The held value is compared with two references. Against the core's own output at the hold edge it is 1.006 to 1.010, so the switch passes the core's result without loss, and design_hold_transfer holds that ratio between 0.95 and 1.05. Against a leaky integration of the same input by a linear core of the measured A and f_u, design_held_band asks for 0.90 to 1.05. The band comes from the clock path and the switch. The core integrates only from the clamp's opening, 0.26 ns to 0.44 ns after the input starts (the clamp's gate through a fifth of vdd at fast_hot and slow_cold), and the leak weights that part of the input by exp(-T / tau), which takes 2 % to 3 % off the held value of a linear core. The remaining 7 % below the band's lower edge is left for the switch and the kicks of the clamp and hold edges, so that the compression of about 12 % that design review DR5 predicts for a lagging switch fails the row. Above 1, the band allows for the 20 points a decade of the AC run that finds f_u.
 
-At the 200 mV full scale the held value is 0.963 (fast_cold) to 0.997 (slow_cold) of the leaky integration, and design_held_band holds at every corner on the schematic. The core of commit eb5881e gave 0.380 to 0.615 in the same bench at a target of 350 mV, and 0.535 (fast_cold) to 0.784 (slow_hot) at 200 mV (``studies/linearity_remedies.txt``), because its leak grew with the swing. The section below gives the cause and the remedy.
+At the 200 mV full scale the held value is 0.958 (fast_cold) to 1.001 (slow_cold) of the leaky integration, and design_held_band holds at every corner on the schematic. The core of commit eb5881e gave 0.380 to 0.615 in the same bench at a target of 350 mV, and 0.535 (fast_cold) to 0.784 (slow_hot) at 200 mV (``studies/linearity_remedies.txt``), because its leak grew with the swing. The section below gives the cause and the remedy.
 
-The residue of the previous frame at the end of the next reset is at most 140 uV (slow_cold), 0.07 % of the held value. With the MIM of 17.68 um the reset switch of two fingers left -11.4 mV at slow_cold in the first sign-off run of the rebuilt core (2026-12-22, before this commit), where rst reaches only 1.62 V: the switch of six fingers of 2/0.15 um with ties of two fingers of 1/0.15 um brings it to -0.14 mV (four fingers gave -1.1 mV in a trial run of the same bench). The least dead time at the switches is 215 ps (fast_cold, hold to clamp).
+The residue of the previous frame at the end of the next reset is at most 118 uV (slow_cold), 0.06 % of the held value. With the MIM of 17.68 um the reset switch of two fingers left -11.4 mV at slow_cold in the first sign-off run of the rebuilt core (2026-12-22, before this commit), where rst reaches only 1.62 V: the switch of six fingers of 2/0.15 um with ties of two fingers of 1/0.15 um brings it to -0.14 mV (four fingers gave -1.1 mV in a trial run of the same bench). The least dead time at the switches is 254 ps (fast_hot, hold to clamp).
 
 The core of commit eb5881e was also run with the hold switches' gates driven from the hold drive at vdd, without the bootstrap, at slow_cold (``studies/hold_linearity.py`` of that commit). It gave 0.940 and 0.509 against 0.941 and 0.503 at targets of 50 mV and 350 mV, and 1.015 and 1.040 against the core's output, so the compression that design review DR5 predicted for that switch did not appear in this frame at slow_cold. The bootstrap is kept, because the held value then follows the core to 1.3 % instead of 4 % and the droop is lower (0.56 % against 0.72 %).
 
