@@ -85,7 +85,8 @@ def main():
             setter = setters["oxide" if values["oxide_v"] >= values["channel_v"] else "channel"]
             bench_rows.append([corner, label, f"{values['stress_v']:.3f} {setter}",
                                f"{values['forward_v']:.3f} {setters['forward']}", f"{values['clamp_recharge_ns']:.2f} / {values['clamp_open_ns']:.2f}",
-                               f"{values['droop_pct']:.3f}", f"{values['pedestal_mv']:+.3f}", f"{values['held_core_ratio']:.4f}",
+                               " / ".join(f"{droop:.3f}" for droop in runner.printed(log, "droop_pct")),
+                               f"{values['pedestal_mv']:+.3f}", f"{values['held_core_ratio']:.4f}",
                                f"{values['held_ratio']:.3f}", f"{min(dead[1:3]):.0f}", f"{values['trim_code']:.0f}"])
             found = groups(devices, stress.read_waveforms(result.folder / "waveforms.txt"))
             for group, figures in found.items():
@@ -98,8 +99,9 @@ def main():
              f"{EARLIER}: boot_switch and clocks of commit {EARLIER}; built: those of the tree; every other cell of the tree",
              "",
              "The bench's figures: stress_v and forward_v with the transistor that sets each, the clamp's recharge against its "
-             "open time, droop, pedestal, held over core and over the leaky integration, the least dead time between the "
-             "clamp and the hold switches, and the calibrated trim code",
+             "open time, droop in the calibrated frame and with the offset at mid-scale, pedestal, held over core and over "
+             "the leaky integration, the least dead time between the clamp and the hold switches, and the calibrated trim "
+             "code",
              *table(["corner", "cells", "stress (V)", "forward (V)", "recharge / open (ns)", "droop (%)", "pedestal (mV)",
                      "held/core", "held/leaky", "dead (ps)", "code"], bench_rows),
              "",
