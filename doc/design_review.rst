@@ -123,7 +123,7 @@ The integrator plan was revised after the first cut and the review above (two fo
      - slow_cold: when vgm pins, the bias's current outputs follow the gate of its source, and ioffset is 121.8 uA against 28.5 uA at typical. A multiplier mirrored from imult would draw about 4.3 times its budget there (about 6.4 mA for 1.5 mA) and push its fold sources into triode.
      - blocks total_current at slow_cold
      - The multiplier's reference must not follow the pinned loop (a constant-gm reference of its own, for example), and its current and headroom budgets include slow_cold.
-     - the multiplier issue (issue 18): its supply current and headroom at every corner, and total_current at slow_cold (pending rows ``correlator:spec:total_current`` and ``unbuilt:cell:multiplier``)
+     - The multiplier has its own threshold-over-resistor reference (``multiplier.rst``). multiplier_band prints the multiplier's supply current and the fold sources' headroom at every corner, at zero input and at the corner of the grid. total_current at slow_cold waits for the correlator (pending row ``correlator:spec:total_current``)
    * - DR20
      - every corner: a stress rule that limits every pair of terminals to 1.98 V, the body included, cannot be met by a bootstrapped switch, whose gate sits 2.14 V (slow_cold) to 2.35 V (fast_cold) above its body. The clamp's recharge was checked at slow_cold only, but the low-stress cell of the study recharged slowest at slow_hot (17.2 ns, against 9.4 ns of open time).
      - blocks the integrator layout
@@ -138,7 +138,7 @@ The integrator plan was revised after the first cut and the review above (two fo
      - multiplier_error_mismatch: 2 % of a 25 mV full scale is 0.5 mV, about 1 uA of mismatch current at 470 Ohm, which needs quad and load devices too large for the 63 fF that X1 leaves on the node. A multiplier trim set like the integrator's cannot see the multiplier's offset, because the integrator's offset trim nulls the sum of both. X1's gate-drain capacitance near the UGF also loads the node.
      - blocks multiplier_error_mismatch and multiplier_bandwidth
      - A calibration switch shorts the X1 inputs while the integrator's offset trim is set, and with it open a multiplier offset trim is set by the same drift test. The multiplier's load is derived with X1's Miller capacitance (about 410 Ohm drawn).
-     - the multiplier issue (issue 18): a case with a forced multiplier offset that the calibration finds, multiplier_error_mismatch and multiplier_bandwidth at slow_hot
+     - The calibration switch and the offset trim are built, and two feedthrough trims with them, because the quad's own offsets give an rf feedthrough and a squared lo term of 2 % to 3 % of full scale (one sigma) that no offset trim removes (``multiplier.rst``). design_multiplier_error_mismatch holds the trimmed grid over 30 samples, with the trims set from the sign of the multiplier's output, and design_multiplier_bandwidth holds the bandwidth with X1 on a core of the integrator's units, so that its Miller capacitance counts. The calibration through the integrator's drift and the case with a forced offset are not run yet (pending row ``unbuilt:cell:multiplier``)
    * - DR23
      - slow_cold, extracted, 50 fF: the unit gives 659 uS at 20 mV of rail headroom and 435 uS at 60 mV, about 1 % a millivolt, while design_bias_pinned allowed 80 mV. Extraction adds about 184 fF to each core node of the earlier core (about 21 %), so the UGF would fall to about 260 MHz at 60 mV, and to about 350 MHz to 400 MHz at 20 mV once the trim bank and wiring are counted.
      - blocks integrator_unity_gain at slow_cold after extraction

@@ -1,5 +1,6 @@
 """Bench decks of the integrator, written from templates so that every bench runs the same calibration."""
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -57,7 +58,71 @@ PULSE_V = 0.012
 LOAD = "50f"
 NODESET_V = 0.65
 PROBE = "@m.xi.x1p1.xmn1.msky130_fd_pr__nfet_01v8[delvto]"
-BENCHES = ("integrator_ac", "integrator_hold")
+BENCHES = ("integrator_ac", "integrator_hold", "multiplier_band", "multiplier_grid")
+MULTIPLIER_BENCHES = ("multiplier_band", "multiplier_grid")
+
+
+@dataclass(frozen=True)
+class Trim:
+    """A multiplier trim, the inputs at which its search reads the output's sign, in V."""
+    name: str
+    bits: int
+    rf: float
+    lo: float
+
+    @property
+    def top(self):
+        return 2 ** self.bits - 1
+
+    @property
+    def coarse(self):
+        """The sweep's step: near the square root of the codes for the offset, which a fine sweep follows, and
+        2 for the feedthrough trims, whose crossing is interpolated."""
+        if self.rf or self.lo:
+            return 2
+        return 2 ** ((self.bits + 1) // 2)
+
+    @property
+    def coarse_stop(self):
+        """The first coarse step at or past the top code, so that the coarse sweep reaches it."""
+        return -self.top + self.coarse * math.ceil(2 * self.top / self.coarse)
+
+
+@dataclass(frozen=True)
+class Grid:
+    """The multiplier's inputs: port common modes, the full scale of either input and the grid step, in V; the
+    AC sweep of the bandwidth bench."""
+    rf_cm: float = 1.10
+    lo_cm: float = 0.25
+    full_scale: float = 0.1
+    grid_step: float = 0.025
+    reference_hz: str = "10meg"
+    stop_hz: str = "20g"
+    points_a_decade: int = 40
+
+
+GRID = Grid()
+
+
+def multiplier_line(size=None):
+    size = sizes.multiplier() if size is None else size
+    ports = ["out_p" if port == "out_p" else port for port in schematic.multiplier_ports(size)]
+    return "xm " + " ".join("vddm" if port == "vdd" else "0" if port == "vss" else port for port in ports) + " multiplier"
+
+
+def trims(size=None, grid=GRID):
+    """The search order: the rf feedthrough from the output at rf of plus and minus full scale, the lo feedthrough
+    likewise, and the offset last with both inputs at zero, because both feedthrough trims move it a little."""
+    size = sizes.multiplier() if size is None else size
+    reads = {"offset": (0.0, 0.0), "rf_feed": (grid.full_scale, 0.0), "lo_feed": (0.0, grid.full_scale)}
+    return [Trim(name, size.counts[f"{name}_bits"], *reads[name]) for name in ("rf_feed", "lo_feed", "offset")]
+
+
+def multiplier_context(grid=GRID):
+    core = sizes.integrator()
+    return {"instance_line": multiplier_line(), "trims": trims(grid=grid), "x1_units": core.x1_units,
+            "self_units": core.self_units, "cross_units": core.cross_units, "mim": schematic.MIM,
+            "mim_side": f"{core.mim_side:g}", "nodeset_v": NODESET_V, **vars(grid)}
 
 
 class BenchError(ValueError):
@@ -113,6 +178,9 @@ def text(name, size=None, codes=None, linear=None, frame=FRAME, devices=None):
         raise BenchError(f"no bench writer for {name}: the writers are {', '.join(BENCHES)}")
     if linear is not None and name != "integrator_hold":
         raise BenchError(f"{name} takes no small-signal figures")
+    if name in MULTIPLIER_BENCHES:
+        found = {**multiplier_context(), "generated": context(size, frame)["generated"]}
+        return environment().get_template(f"{name}.j2").render(**found)
     found = context(size, frame)
     if name == "integrator_hold":
         found.update(stress_context(size, frame, devices))

@@ -296,7 +296,147 @@ def clocks(table=None):
     return "\n".join([*lines, ".ends clocks", ""])
 
 
-WRITERS = {"bias": bias, "integrator": integrator, "clocks": clocks, "boot_switch": boot_switch}
+TRIMS = ("offset", "rf_feed", "lo_feed")
+
+
+def multiplier_ports(size):
+    trims = [f"{trim}{bit}" for trim in TRIMS for bit in range(size.counts[f"{trim}_bits"] + 1)]
+    return ("rf_p", "rf_n", "lo_p", "lo_n", "out_p", "out_n", "vtrip", "calibrate", *trims, "vdd", "vss")
+
+
+# the fingers of the multiplier by group, each with its size in the table
+MULTIPLIER_GROUPS = {
+    "MRD": Group("reference_diode", "pref", "pref", "vdd", "vdd"),
+    "MRF": Group("reference_resistor_feed", "vgs", "pref", "vdd", "vdd"),
+    "MRL": Group("reference_sense_load", "amp", "pref", "vdd", "vdd"),
+    "MRN": Group("reference_nfet_feed", "nref", "pref", "vdd", "vdd"),
+    "MRM": Group("reference_nfet", "nref", "nref", "vss", "vss"),
+    "MRS": Group("reference_sense", "amp", "vgs", "vss", "vss"),
+    "MRG": Group("reference_gain", "pref", "amp", "degenerated", "vss"),
+    "MRU": Group("reference_startup", "vdd", "pref", "amp", "vss"),
+    "MRI": Group("reference_sleep_nfet", "asleep", "vgs", "vss", "vss"),
+    "MRJ": Group("reference_sleep_pfet", "asleep", "vgs", "vdd", "vdd"),
+    "MRW": Group("reference_wake", "pref", "asleep", "vss", "vss"),
+    "MT": Group("tail", "tail", "nref", "vss", "vss"),
+    "MIP": Group("rf_pair", "fold_p", "rf_p", "tail", "vss"),
+    "MIN": Group("rf_pair", "fold_n", "rf_n", "tail", "vss"),
+    "MFF": Group("fold_feed", "fold_gate", "nref", "vss", "vss"),
+    "MFD": Group("fold_diode", "fold_gate", "fold_gate", "vdd", "vdd"),
+    "MFP": Group("fold_source", "fold_p", "fold_gate", "vdd", "vdd"),
+    "MFN": Group("fold_source", "fold_n", "fold_gate", "vdd", "vdd"),
+    "MQ1": Group("quad", "out_p", "lo_p", "fold_p", "well1"),
+    "MQ2": Group("quad", "out_n", "lo_n", "fold_p", "well2"),
+    "MQ3": Group("quad", "out_n", "lo_p", "fold_n", "well3"),
+    "MQ4": Group("quad", "out_p", "lo_n", "fold_n", "well4"),
+    "MSF": Group("sink_feed", "sink_gate", "fold_gate", "vdd", "vdd"),
+    "MST": Group("sink_tail", "sink_gate", "nref", "vss", "vss"),
+    "MSD": Group("sink_diode", "sink_gate", "sink_gate", "vss", "vss"),
+    "MSP": Group("sink", "out_p", "sink_gate", "vss", "vss"),
+    "MSN": Group("sink", "out_n", "sink_gate", "vss", "vss"),
+    "MAP": Group("cm_pair", "mirrored", "middle", "cm_tail", "vss"),
+    "MAN": Group("cm_pair", "first", "vtrip", "cm_tail", "vss"),
+    "MAT": Group("cm_tail", "cm_tail", "nref", "vss", "vss"),
+    "MAL": Group("cm_load", "mirrored", "mirrored", "vdd", "vdd"),
+    "MAM": Group("cm_load", "first", "mirrored", "vdd", "vdd"),
+    "MAO": Group("cm_output", "middle", "first", "vdd", "vdd"),
+    "MAB": Group("cm_bias", "middle", "nref", "vss", "vss"),
+    "MDF": Group("dac_feed", "dac_gate", "pref", "vdd", "vdd"),
+    "MDD": Group("dac_diode", "dac_gate", "dac_gate", "vss", "vss"),
+}
+
+MULTIPLIER_SECTIONS = {
+    "MRD": "reference: the sense nfet's vgs across the resistor sets the current, which the gain nfet holds",
+    "MT": "rf pair on its tail, folded into the pfet sources",
+    "MQ1": "lo quad: each device in a well of its own, which the trims lower below vdd",
+    "MSF": "output sinks: a replica of a fold source less half the tail sets them a little above the quad's current",
+    "MAP": "common-mode amplifier: a two-stage follower of vtrip that drives the loads' midpoint and carries the",
+    "MAT": "difference between the quad's current and the sinks'",
+    "MDF": "trim current unit",
+}
+
+# the wells that each trim lowers for either sign, and the fold nodes that the lo feedthrough trim draws from
+TRIM_TARGETS = {"offset": (("well1", "well4"), ("well2", "well3")),
+                "rf_feed": (("well1", "well3"), ("well2", "well4")),
+                "lo_feed": (("fold_p",), ("fold_n",))}
+WELL_TRIMS = ("offset", "rf_feed")
+
+
+def trim_node(name, side):
+    """The node that a side of a trim draws from: a fold node, or a node split to two wells by a pair of equal
+    resistors, so that one set of mirror fingers lowers both wells alike."""
+    targets = TRIM_TARGETS[name][side]
+    return targets[0] if name not in WELL_TRIMS else f"{name}_{('plus', 'minus')[side]}"
+
+
+def trim(name, size):
+    """Sign and magnitude: bit b draws 2^b units from the side that the sign picks, through a sign switch and a
+    bit switch under the mirror fingers, so that every switch sits at vss and a bit that is off carries nothing."""
+    fets = size.fets
+    bits = size.counts[f"{name}_bits"]
+    units = size.counts[f"{name}_units"]
+    sign, inverted = f"{name}{bits}", f"{name}_n"
+    code = name.upper().replace("_", "")
+    split = size.resistors["split"]
+    lines = [f"* {name.replace('_', ' ')} trim", *logic_gate(f"ML{code}", sign, inverted, fets)]
+    if name in WELL_TRIMS:
+        for side, targets in enumerate(TRIM_TARGETS[name]):
+            lines += [f"XS{code}{'PM'[side]}{index + 1} {target} {trim_node(name, side)} vss {split.model} L={split.length:g}"
+                      for index, target in enumerate(targets)]
+    for bit in range(bits):
+        for side, gate in enumerate((inverted, sign)):
+            node = f"{name}{bit}_{'pm'[side]}"
+            lines += group(f"MU{code}{bit}{'PM'[side]}_", trim_node(name, side), "dac_gate", node, "vss",
+                           fets["dac_unit"], units * 2 ** bit)
+            lines += group(f"MW{code}{bit}{'PM'[side]}_", node, gate, f"{name}{bit}_s", "vss", fets["dac_switch"])
+        lines += group(f"MB{code}{bit}_", f"{name}{bit}_s", f"{name}{bit}", "vss", "vss", fets["dac_switch"])
+    return lines
+
+
+def logic_gate(name, data, inverted, fets):
+    return cmos_inverter(name, data, inverted, fets["logic_nfet"], fets["logic_pfet"])
+
+
+def multiplier(table=None):
+    size = sizes.multiplier(table)
+    load, well = size.resistors["load"], size.resistors["well"]
+    reference, degeneration = size.resistors["reference_resistor"], size.resistors["degeneration"]
+    segments = size.counts["reference_segments"]
+    chain = ["vgs", *(f"reference{n}" for n in range(1, segments)), "vss"]
+    side = size.reference_capacitor_side
+    lines = [
+        "* multiplier: folded Gilbert cell, NMOS rf pair and PMOS lo quad, poly loads with a common-mode loop to vtrip,",
+        "* its own current reference, offset and feedthrough trims and the calibration switch",
+        "* generated by sial_integrator.schematic from sial_integrator/cells.toml; do not edit",
+        f".subckt multiplier {' '.join(multiplier_ports(size))}",
+    ]
+    for name, part in MULTIPLIER_GROUPS.items():
+        if name in MULTIPLIER_SECTIONS:
+            lines.append(f"* {MULTIPLIER_SECTIONS[name]}")
+        lines += group(name, part.drain, part.gate, part.source, part.body, size.fets[part.size])
+        if name == "MRU":
+            lines.append("* a skewed inverter on vgs pulls pref down while the resistor carries nothing: at slow_cold the")
+            lines.append("* pfets leave a second state with pref about 0.85 V below vdd that the first start-up does not leave")
+        if name == "MRW":
+            lines += [*(f"XRR{n + 1} {chain[n]} {chain[n + 1]} vss {reference.model} L={reference.length:g}"
+                        for n in range(segments)),
+                      f"XRD degenerated vss vss {degeneration.model} L={degeneration.length:g}",
+                      f"XRC amp vss {MIM} W={side:g} L={side:g}"]
+        if name == "MSF":
+            lines += [f"XLP out_p middle vss {load.model} L={load.length:g}",
+                      f"XLN middle out_n vss {load.model} L={load.length:g}"]
+        if name == "MAB":
+            compensation = size.compensation_side
+            lines.append(f"XAC first middle {MIM} W={compensation:g} L={compensation:g}")
+        if name == "MQ4":
+            lines += [f"XW{n} vdd well{n} vss {well.model} L={well.length:g}" for n in range(1, 5)]
+    for name in TRIMS:
+        lines += trim(name, size)
+    lines += ["* calibration switch: shorts the outputs, and so X1's inputs, while the integrator's offset is trimmed",
+              *group("MK", "out_p", "calibrate", "out_n", "vss", size.fets["calibration_switch"])]
+    return "\n".join([*lines, ".ends multiplier", ""])
+
+
+WRITERS = {"bias": bias, "multiplier": multiplier, "integrator": integrator, "clocks": clocks, "boot_switch": boot_switch}
 
 
 def cells():

@@ -141,6 +141,19 @@ class Bias:
     fets: dict
 
 
+def poly(where, entry):
+    """A high-resistance poly resistor of one of the kit's drawn widths."""
+    if not isinstance(entry, dict) or set(entry) != {"width", "length"}:
+        raise SizeError(f"the sizes table needs [{where}] with width and length")
+    width = _positive(f"{where}.width", entry["width"])
+    length = _positive(f"{where}.length", entry["length"])
+    if not any(abs(width - allowed) < 1e-9 for allowed in RESISTOR_WIDTHS):
+        raise SizeError(f"{where}.width = {width} um is not one of the kit's {', '.join(map(str, RESISTOR_WIDTHS))}")
+    if length < 0.5 - 1e-9:
+        raise SizeError(f"{where}.length = {length} um is below the kit's 0.5 um")
+    return Resistor(float(width), float(length))
+
+
 def _count(where, value, least):
     if isinstance(value, bool) or not isinstance(value, int):
         raise SizeError(f"{where} = {value!r} is not a whole number")
@@ -156,20 +169,12 @@ def bias(table=None):
         if key not in entry:
             raise SizeError(f"bias lacks {key}")
         counts[key] = _count(f"bias.{key}", entry[key], least)
-    resistor = entry.get("resistor")
-    if not isinstance(resistor, dict) or set(resistor) != {"width", "length"}:
-        raise SizeError("the sizes table needs [bias.resistor] with width and length")
-    width = _positive("bias.resistor.width", resistor["width"])
-    length = _positive("bias.resistor.length", resistor["length"])
-    if not any(abs(width - allowed) < 1e-9 for allowed in RESISTOR_WIDTHS):
-        raise SizeError(f"bias.resistor.width = {width} um is not one of the kit's {', '.join(map(str, RESISTOR_WIDTHS))}")
-    if length < 0.5 - 1e-9:
-        raise SizeError(f"bias.resistor.length = {length} um is below the kit's 0.5 um")
+    resistor = poly("bias.resistor", entry.get("resistor"))
     fets = groups("bias", entry, BIAS_DEVICES)
     for name in ("tail", "amplifier_mirror", "driver"):
         if (fets[name].finger_width, fets[name].length) != (fets["mirror"].finger_width, fets["mirror"].length):
             raise SizeError(f"bias.{name} must have the finger of bias.mirror, so that their currents scale by finger count")
-    return Bias(counts["wide_units"], counts["rail_units"], Resistor(float(width), float(length)), fets)
+    return Bias(counts["wide_units"], counts["rail_units"], resistor, fets)
 
 
 INTEGRATOR_DEVICES = {"trim_header": "pfet", "trim_footer": "nfet", "logic_nfet": "nfet", "logic_pfet": "pfet",
@@ -249,3 +254,47 @@ CLOCKS_DEVICES = {"logic_nfet": "nfet", "logic_pfet": "pfet", "delay_nfet": "nfe
 def clocks(table=None):
     entry = section(table, "clocks", set(CLOCKS_DEVICES))
     return groups("clocks", entry, CLOCKS_DEVICES)
+
+
+MULTIPLIER_DEVICES = {"reference_diode": "pfet", "reference_resistor_feed": "pfet", "reference_sense_load": "pfet",
+                      "reference_nfet_feed": "pfet", "reference_nfet": "nfet", "reference_sense": "nfet",
+                      "reference_gain": "nfet", "reference_startup": "nfet", "reference_sleep_nfet": "nfet",
+                      "reference_sleep_pfet": "pfet", "reference_wake": "nfet", "tail": "nfet", "rf_pair": "nfet",
+                      "fold_feed": "nfet", "fold_diode": "pfet", "fold_source": "pfet", "quad": "pfet",
+                      "sink_feed": "pfet", "sink_tail": "nfet", "sink_diode": "nfet", "sink": "nfet",
+                      "cm_pair": "nfet", "cm_tail": "nfet", "cm_load": "pfet", "cm_output": "pfet", "cm_bias": "nfet",
+                      "dac_feed": "pfet", "dac_diode": "nfet", "dac_unit": "nfet", "dac_switch": "nfet",
+                      "logic_nfet": "nfet", "logic_pfet": "pfet", "calibration_switch": "nfet"}
+MULTIPLIER_COUNTS = {"offset_bits": 1, "rf_feed_bits": 1, "lo_feed_bits": 1, "offset_units": 1, "rf_feed_units": 1,
+                     "lo_feed_units": 1, "reference_segments": 1}
+MULTIPLIER_RESISTORS = ("load", "well", "split", "reference_resistor", "degeneration")
+# mirrors whose currents scale by finger count need the finger of the device they copy
+MULTIPLIER_MATCHED = {"tail": "reference_nfet", "fold_feed": "reference_nfet", "cm_tail": "reference_nfet",
+                      "fold_source": "fold_diode", "sink": "sink_diode", "cm_bias": "reference_nfet",
+                      "reference_resistor_feed": "reference_diode", "reference_sense_load": "reference_diode",
+                      "reference_nfet_feed": "reference_diode", "sink_feed": "fold_diode", "sink_tail": "reference_nfet",
+                      "dac_feed": "reference_diode", "dac_unit": "dac_diode"}
+
+
+@dataclass(frozen=True)
+class Multiplier:
+    counts: dict
+    resistors: dict
+    reference_capacitor_side: float
+    compensation_side: float
+    fets: dict
+
+
+def multiplier(table=None):
+    entry = section(table, "multiplier", {*MULTIPLIER_DEVICES, *MULTIPLIER_COUNTS, *MULTIPLIER_RESISTORS,
+                                          "reference_capacitor_side", "compensation_side"})
+    counts = {key: _count(f"multiplier.{key}", entry.get(key), least) for key, least in MULTIPLIER_COUNTS.items()}
+    resistors = {name: poly(f"multiplier.{name}", entry.get(name)) for name in MULTIPLIER_RESISTORS}
+    fets = groups("multiplier", entry, MULTIPLIER_DEVICES)
+    for name, copied in MULTIPLIER_MATCHED.items():
+        if (fets[name].finger_width, fets[name].length) != (fets[copied].finger_width, fets[copied].length):
+            raise SizeError(f"multiplier.{name} must have the finger of multiplier.{copied}, so that their currents "
+                            "scale by finger count")
+    return Multiplier(counts, resistors,
+                      _positive("multiplier.reference_capacitor_side", entry.get("reference_capacitor_side")),
+                      _positive("multiplier.compensation_side", entry.get("compensation_side")), fets)

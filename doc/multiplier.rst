@@ -1,0 +1,105 @@
+Multiplier
+==========
+
+The multiplier is a folded Gilbert cell. The NMOS rf pair, on a tail at 1.10 V common mode, steers its current out of two PMOS fold sources, and the PMOS lo quad, at 0.25 V common mode, carries what is left of each fold source into the outputs. Each output is loaded by a poly resistor to the midpoint of the pair and by an NMOS sink. A two-stage common-mode amplifier holds the midpoint at vtrip, so that the outputs sit at the trip voltage of X1's units and the difference between the quad's current and the sinks' flows through the loads as a small common-mode shift. The cell has its own threshold-over-resistor current reference, because the bias cell's current outputs follow its pinned rail and carry about four times their current at slow_cold. ``sial_integrator.schematic`` writes ``cells/multiplier.spice`` from the ``[multiplier]`` sections of ``sial_integrator/cells.toml``.
+
+The cell is built and held at schematic level. Its layout is not drawn yet.
+
+==============  =========  ===================================================================================
+port            direction  description
+==============  =========  ===================================================================================
+rf_p, rf_n      input      received pulse, to the NMOS pair, common mode 1.10 V
+lo_p, lo_n      input      template, to the PMOS quad, common mode 0.25 V
+out_p, out_n    output     product, about vtrip, to X1 of the integrator
+vtrip           input      trip voltage of the bias cell's replica, the output common mode
+calibrate       input      high while the integrator's offset trim is set: shorts out_p to out_n
+offset[6:0]     input      output offset trim, sign in offset6, six magnitude bits
+rf_feed[5:0]    input      rf feedthrough trim, sign in rf_feed5, five magnitude bits
+lo_feed[4:0]    input      lo feedthrough trim, sign in lo_feed4, four magnitude bits
+vdd, vss        supply     1.62 V to 1.98 V
+==============  =========  ===================================================================================
+
+Full scale and gain plan
+------------------------
+
+The conversion gain is the output at the full-scale product (+100 mV differential on both inputs). It is set by the rf pair's gm, the quad's fraction of current steered per volt of lo and the load, about gm_rf R / Vov_q times 10 mV. At typical it is 17.7 mV (``multiplier_band``, conversion_rf_per_v of 1.77 per volt), against the 22.5 mV that would integrate to the 200 mV full scale in 2 ns. The load is held at 400 Ohm a side, because the rf bandwidth at slow_hot, set by the output node and by the fold node, has about 15 % to spare at that load, and more quad gain at lower overdrive compresses the lo input at slow_cold. At that load a 200 mV held value takes about 2.6 ns of full-scale product at typical.
+
+The full scale stays inside X1's input range at every corner. ``studies/x1_range.txt`` gives 39.8 mV differential at slow_cold as the least input at which X1's large-signal transconductance leaves gm1 by 2 %, and the multiplier's full scale is largest there, near 31 mV, because the quad runs at its lowest overdrive when cold.
+
+Offset and feedthrough
+----------------------
+
+The product error row counts offset and feedthrough at the multiplier's own full scale, and no device size that the output node can carry keeps them inside a few percent. Exploratory runs of an earlier schematic over 30 samples, with ideal tail and fold currents and no trim, made outside the repository and not kept, gave an output offset of 8 % of full scale (one sigma), an rf feedthrough of 2.5 % and a lo feedthrough of 1.1 %, and a term in the square of the lo input of 2.3 %. The rf feedthrough and the squared term come from the quad's own offsets: the mean of the two pairs' offsets acts as an offset of the lo input, which multiplies the rf current, and their difference gives the output offset and, through the quad's curvature, the squared term. A quad large enough to cut them by matching loads the fold nodes with its gate capacitance and the outputs with its drains, and the rf bandwidth falls below 1 GHz.
+
+The cell therefore trims the quad itself. Each quad device sits in a well of its own, tied to vdd through a 6.9 kOhm poly resistor, and a trim lowers two of the four wells by a current drawn from them through a pair of split resistors, which moves those devices' thresholds through the body effect:
+
+* offset lowers the wells of the two devices that feed out_p (well1 and well4) or of the two that feed out_n, which moves the two pairs' offsets apart and nulls the output offset together with the squared term;
+* rf_feed lowers the wells of the two devices on lo_p (well1 and well3) or on lo_n, which moves both pairs' offsets alike and nulls the rf feedthrough;
+* lo_feed draws a current from one fold node, which unbalances the quad pairs' currents and nulls the lo feedthrough that the rf pair's offset and the fold sources' mismatch leave.
+
+Each bit draws 2^b units of 1 uA from each of its side's targets through a sign switch and a bit switch under the mirror, and a bit that is off carries no current. In an exploratory run at typical (outside the repository), ten offset steps moved the output by 10 % of full scale, ten rf_feed steps moved the rf feedthrough by 3.5 % and five lo_feed steps moved the lo feedthrough by 4 %. The offset trim reaches about 60 % of full scale, past the range of the integrator's own offset trim referred to X1's input (42.8 uA over gm1, about 11.6 mV at typical).
+
+The plan's calibration runs the integrator's offset search with calibrate high, so that the integrator's trim takes X1's offset alone, then the multiplier's trims by the same drift test with calibrate low. The calibration switch is two 10 um fingers, which leave about 5 % of the multiplier's offset across X1 while calibrate is high.
+
+``multiplier_grid`` sets the trims from the multiplier's own output, in this order:
+
+1. rf_feed from the difference of the outputs at rf of +100 mV and -100 mV with lo at zero, which leaves out the offset and the even terms of rf;
+2. lo_feed from the difference at lo of +100 mV and -100 mV with rf at zero;
+3. offset with both inputs at zero, last, because both feedthrough trims move it a little.
+
+Each feedthrough trim is read at every other code in one nested sweep, and the code nearest the zero crossing of the difference, interpolated between the swept codes, is taken. The offset is read at every eighth code and then at every code about the crossing. A trim that does not reach its crossing stops at its end. This finds the code that a successive approximation on the sign of the drift finds with a monotonic trim, but it reads the multiplier's output, not the integrator's drift. No bench runs the calibration through the integrator's drift with the calibration switch yet, and the case with a forced offset is not run, so both stand in ``signoff/pending`` under the multiplier's cell.
+
+The grid is swept as one DC sweep of 81 points that walks each lo row forth and back in rf, because a nested sweep that jumps from +100 mV back to -100 mV at each row fell back to gmin stepping at every row. The bench sets ``rshunt`` to 1 GOhm, because a trim bit that is off leaves its mirror's source floating and the code sweeps then fell back to gmin stepping too. In one mismatch sample at typical this moved the error by 0.008 % of full scale.
+
+Sizes
+-----
+
+=====================  ==================  ====================================================================
+group                  fingers (W/L, um)   reason
+=====================  ==================  ====================================================================
+reference              as in the table     the sense nfet's Vgs over 77 kOhm, near its zero-temperature current,
+                                           gives about 25 uA; it was sized by runs outside the repository, and
+                                           multiplier_band prints the cell's supply at every corner. A skewed
+                                           inverter on vgs pulls pref down while the resistor carries nothing,
+                                           because at slow_cold a code sweep of multiplier_grid once settled
+                                           in a second state with pref 0.85 V below vdd and vgs at zero
+tail                   12 x 20/1           300 uA from the reference nfet's finger, 0.22 V of headroom at
+                                           slow_cold is enough for a finger at 25 uA
+rf_pair                2 x 10/1 a side     long enough that the rf input compresses by under 3 % at slow_cold
+fold_source            14 x 20/1 a side    350 uA each, so that each quad pair keeps 200 uA and the grid's
+                                           corner does not starve the pair on the far side at slow_cold
+quad                   4 x 7/0.15          short, so that its gate capacitance leaves the fold node pole above
+                                           2 GHz, and narrow, so that its drains add little to the outputs
+load                   high_po 2.85/2.25   400 Ohm a side, for the bandwidth at slow_hot
+sink                   7 x 6/1 a side      from a replica of one fold source less half the tail, so that the
+                                           sinks follow the quad's current over the corners
+common-mode amplifier  two stages          nfet pair in weak inversion, so that it works at vtrip of 0.70 V at
+                                           slow_cold, and a pfet output stage that sources the difference
+trim unit              0.5/2               1 uA, long enough to match; each well trim's side draws through
+                                           two 13 kOhm resistors split to its two wells, which hang on
+                                           6.9 kOhm to vdd, so that one set of fingers lowers both
+calibration switch     2 x 10/0.15         short enough for the integrator's offset search, small enough for
+                                           the output node
+=====================  ==================  ====================================================================
+
+Benches
+-------
+
+The test cell holds the bias cell, the multiplier on a supply of its own and X1's four gm_cell units a side as the load. ``multiplier_band`` puts X1's units on a core of the integrator's network units and MIM capacitors, so that X1's gate-drain capacitance is multiplied as in the integrator, and ``multiplier_grid`` holds X1's outputs at vtrip, because a core would integrate the DC grid to its rails and only slow the sweep.
+
+============================  ================================================================================
+figure                        method
+============================  ================================================================================
+multiplier_band.bw_ghz        -3 dB against 10 MHz of each input with the other at +100 mV DC, the lesser
+multiplier_band.cm_error_mv   output common mode less vtrip, both inputs at zero
+multiplier_band.supply_ma     the multiplier's own supply current, both inputs at zero
+multiplier_grid.error_pct     9 by 9 DC grid over +-100 mV on both inputs at the trimmed codes, gain fitted by
+                              least squares through the origin, largest deviation over the fitted full scale
+============================  ================================================================================
+
+``sial_integrator.product`` reads the grid from the run's log and prints the error, the fitted gain, the offset, both feedthroughs and the worst point, and ``tests/test_product.py`` checks it against grids worked out by hand. The rows design_multiplier_bandwidth (at least 1.2 GHz), design_multiplier_error (at most 4 %, at the corners and over 30 samples) and design_multiplier_common_mode (within 30 mV) hold the test cell on the schematic. The locked rows name the correlator's own multiplier_ac and multiplier_dc benches, which come with the correlator.
+
+Not done yet
+------------
+
+The crossings of the plan have not been run for the multiplier, and the cross-checks of the bandwidth against 1 / (2 pi R C) and of the conversion gain against a hand calculation are not written. The multiplier's supply current at slow_cold against typical is printed by ``multiplier_band`` and is not held by a row.

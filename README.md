@@ -55,13 +55,16 @@ Sign-off is the machine's `signoff` command, configured in `signoff/correlator.t
 | integrator | X1 of gm_cell units, the negative-resistance network of gm_net units, five gain-trim bits of gm_trim units with their rail switches, the offset trim, the bootstrapped hold switches and clamp, MIM capacitors, the reset switch and the clock generator (`doc/integrator.rst`) | schematic only; its rows pass on the schematic, and the layout is not drawn yet |
 | boot_switch | the integrator's hold switch and clamp: an nfet switch of two 4/0.15 um fingers whose gate is bootstrapped from one side through a MIM capacitor | schematic only |
 | clocks | the integrator's non-overlapping clock generator: hold, clamp and reset drives from the integrate and reset inputs (`doc/integrator.rst`) | schematic only; design_dead_time passes on the schematic |
-| multiplier, correlator | | not built yet |
+| multiplier | folded Gilbert cell: NMOS rf pair, PMOS fold sources, PMOS lo quad in four wells of its own, poly loads with NMOS sinks and a two-stage common-mode amplifier to vtrip, its own current reference, offset and feedthrough trims and the calibration switch (`doc/multiplier.rst`) | schematic only; its own rows in `signoff/correlator.toml` |
+| correlator | | not built yet |
 
 The gm_cell ports are `in`, `out`, `vgm` (the transconductor rail, also the pfet body) and `vss`. The bias ports are `vdd`, `vss`, `vgm`, `vtrip`, `ioffset` and `imult` (`doc/bias.rst`). The drawn cells and their device sizes are in `sial_integrator/cells.toml`.
 
 `benches/bias_op.sp` and `benches/bias_startup.sp` load the bias with eleven gm_cell units, eight for the integrator's X1 and three for its network and trim pairs at mid code; the first prints the unit gm, vgm, vtrip and the supply current, the second the settling time of vgm after a vdd ramp of 1 ns and 1 us. Rows of the project's own (`design_*` in `signoff/correlator.toml`) hold them at every corner.
 
 `benches/integrator_ac.sp` is written by `sial-integrator bench` from the templates, so that every calibrated bench runs the same search; `make` checks that the committed deck equals a fresh one. It calibrates the integrator's gain and offset trims as the chip would, then prints both UGFs, the output conductance and the DC gain at the calibrated codes. `benches/integrator_hold.sp` runs the same calibration, then the specification's 40 ns frame, and prints the droop of the held value, the pedestal, the held value against the core's output and against a leaky integration of the same input scaled to the 200 mV full scale, the residue after the next reset and the dead times at the switches. The planted fault `tests/faults/double_negative_resistance.patch` doubles the integrator's fixed cross-coupled pair, and two `[[fault]]` entries make signoff check that the integrator rows catch it.
+
+`benches/multiplier_band.sp` and `benches/multiplier_grid.sp` hold the multiplier in a test cell with the bias and X1's units as its load; the first prints the bandwidth of each input, the conversion gain, the output common mode against vtrip and the multiplier's supply current, and the second sets the multiplier's trims from the sign of its output and runs the 9 by 9 DC grid, whose error `python -m sial_integrator.product` computes from the run's log. Both are written by `sial-integrator bench` like the integrator's.
 
 `benches/gm_cell_op.sp` biases gm_cell on its own output at the pinned rail (vdd less 60 mV) and prints the trip voltage, the rail current and the small-signal conductance at each corner, and `benches/mismatch_keep.sp` prints one device's mismatch across a trim search. No specification row uses them, so `signoff run` skips them; run them with `signoff sim signoff/correlator.toml NAME`.
 
