@@ -22,9 +22,9 @@ vdd, vss        supply     1.62 V to 1.98 V
 Full scale and gain plan
 ------------------------
 
-The conversion gain is the output at the full-scale product (+100 mV differential on both inputs). It is set by the rf pair's gm, the quad's fraction of current steered per volt of lo and the load, about gm_rf R / Vov_q times 10 mV. At typical it is 17.7 mV (``multiplier_band``, conversion_rf_per_v of 1.77 per volt), against the 22.5 mV that would integrate to the 200 mV full scale in 2 ns. The load is held at 400 Ohm a side, because the rf bandwidth at slow_hot, set by the output node and by the fold node, has about 15 % to spare at that load, and more quad gain at lower overdrive compresses the lo input at slow_cold. At that load a 200 mV held value takes about 2.6 ns of full-scale product at typical.
+The conversion gain is the output at the full-scale product (+100 mV differential on both inputs). It is set by the rf pair's gm, the quad's fraction of current steered per volt of lo and the load, about gm_rf R / Vov_q times 10 mV. At typical it is 16.9 mV (the fitted gain of ``multiplier_grid``, table below), against the 22.5 mV that would integrate to the 200 mV full scale in 2 ns. The load is held at 400 Ohm a side, because the rf bandwidth at slow_hot, set by the output node and by the fold node, has only 5 % to spare over the 1.2 GHz target at that load once X1's units are extracted, and more quad gain at lower overdrive compresses the lo input at slow_cold. At that load a 200 mV held value takes about 2.7 ns of full-scale product at typical.
 
-The full scale stays inside X1's input range at every corner. ``studies/x1_range.txt`` gives 39.8 mV differential at slow_cold as the least input at which X1's large-signal transconductance leaves gm1 by 2 %, and the multiplier's full scale is largest there, near 31 mV, because the quad runs at its lowest overdrive when cold.
+The full scale stays inside X1's input range at every corner. ``studies/x1_range.txt`` gives 39.8 mV differential at slow_cold as the least input at which X1's large-signal transconductance leaves gm1 by 2 %, and the multiplier's full scale is largest there, 26.2 mV, because the quad runs at its lowest overdrive when cold.
 
 Offset and feedthrough
 ----------------------
@@ -50,6 +50,8 @@ The plan's calibration runs the integrator's offset search with calibrate high, 
 Each feedthrough trim is read at every other code in one nested sweep, and the code nearest the zero crossing of the difference, interpolated between the swept codes, is taken. The offset is read at every eighth code and then at every code about the crossing. A trim that does not reach its crossing stops at its end. This finds the code that a successive approximation on the sign of the drift finds with a monotonic trim, but it reads the multiplier's output, not the integrator's drift. No bench runs the calibration through the integrator's drift with the calibration switch yet, and the case with a forced offset is not run, so both stand in ``signoff/pending`` under the multiplier's cell.
 
 The grid is swept as one DC sweep of 81 points that walks each lo row forth and back in rf, because a nested sweep that jumps from +100 mV back to -100 mV at each row fell back to gmin stepping at every row. The bench sets ``rshunt`` to 1 GOhm, because a trim bit that is off leaves its mirror's source floating and the code sweeps then fell back to gmin stepping too. In one mismatch sample at typical this moved the error by 0.008 % of full scale.
+
+The sign-off tool runs ``multiplier_grid`` through the project's command ``python -m sial_integrator.product --run``, which writes the tool's header and multiplier netlist, the committed schematics of gm_cell and bias and the bench into one deck and runs ngspice with the tool's ``.spiceinit`` less ``ngbehavior=hsa``. Under that setting every point of the bench's DC sweeps fell back to gmin or source stepping, and one run took about 5.5 min against 23 s to 36 s without it, which the CI budget cannot carry over 35 runs. The bias and X1's units of this bench are therefore the schematics, while ``multiplier_band`` runs in the tool with the extracted bias and gm_cell.
 
 Sizes
 -----
@@ -99,7 +101,48 @@ multiplier_grid.error_pct     9 by 9 DC grid over +-100 mV on both inputs at the
 
 ``sial_integrator.product`` reads the grid from the run's log and prints the error, the fitted gain, the offset, both feedthroughs and the worst point, and ``tests/test_product.py`` checks it against grids worked out by hand. The rows design_multiplier_bandwidth (at least 1.2 GHz), design_multiplier_error (at most 4 %, at the corners and over 30 samples) and design_multiplier_common_mode (within 30 mV) hold the test cell on the schematic. The locked rows name the correlator's own multiplier_ac and multiplier_dc benches, which come with the correlator.
 
+Figures
+-------
+
+``multiplier_band`` in the sign-off run of commit 1038683 on a clean clone (bias and gm_cell extracted, the multiplier's schematic), and ``multiplier_grid`` from ``signoff sim`` with ``--schematic`` of the tree that follows it:
+
+=========  ===========  ===========  ==========  ===========  ==========  ===========  =========
+corner     bw rf (GHz)  bw lo (GHz)  cm (mV)     supply (mA)  headroom    conversion   error (%)
+                                                              (mV)        (1/V)
+=========  ===========  ===========  ==========  ===========  ==========  ===========  =========
+typical    1.55         1.76         12.2        0.857        602         1.72         1.12
+slow_hot   1.25         1.48         12.1        0.730        541         1.46         0.46
+slow_cold  1.28         1.58         10.3        0.738        289         2.68         1.26
+fast_cold  1.94         2.16         12.6        1.006        721         1.85         2.36
+fast_hot   1.90         2.01         14.6        1.007        986         0.99         0.90
+=========  ===========  ===========  ==========  ===========  ==========  ===========  =========
+
+Headroom is vdd less the higher fold node at +100 mV on both inputs, and conversion is the output per rf volt with lo at +100 mV, over 100 mV. The supply at slow_cold is 0.86 of typical. Over 30 samples at typical the largest error is 3.66 % (sample 16) and the mean 1.82 %, at trimmed codes.
+
+``tests/test_multiplier_checks.py`` compares, at typical, the lo bandwidth with 1 / (2 pi R C) from the load and the capacitance that the operating point puts on out_p, and the conversion gain with gm_rf R times the quad's fraction of conductance steered at +100 mV of lo. Both agree within 1 %.
+
+Crossings
+---------
+
+``studies/multiplier_crossings.txt`` (commit 1038683, outside CI) runs both benches once at the crossings of the plan:
+
+========================  ===========  ===========  =======  ===========  =========  ==========  =========
+crossing                  bw rf (GHz)  bw lo (GHz)  cm (mV)  supply (mA)  headroom   gain (mV)   error (%)
+========================  ===========  ===========  =======  ===========  =========  ==========  =========
+ff_hot_low_supply         1.96         2.22         13.9     0.976        658        9.91        0.75
+sf_cold                   1.50         1.99         8.4      0.794        277        23.66       4.50
+sf_hot                    1.67         1.90         11.7     0.817        865        12.85       0.59
+fs_cold                   1.66         1.97         12.8     0.861        388        21.93       1.79
+fs_hot                    1.77         1.88         15.6     0.887        969        11.75       0.72
+ss_low_passives_cold      1.74         2.30         11.1     1.047        267        19.55       3.29
+ff_high_passives_cold     1.61         1.86         11.2     0.709        745        23.80       2.26
+ss_low_passives_hot       1.83         2.13         15.5     1.083        505        10.65       0.58
+ff_high_passives_hot      1.54         1.72         11.8     0.681        1022       13.18       0.75
+========================  ===========  ===========  =======  ===========  =========  ==========  =========
+
+Every crossing holds the bandwidth and common-mode targets. sf_cold misses the error target (4.50 % against 4 %, under the 5 % of the specification), where the slow nfets and cold quad give the highest gain and the rf pair's compression grows. It stays listed in ``signoff/pending`` under the multiplier's crossings and is not yet a row of its own.
+
 Not done yet
 ------------
 
-The crossings of the plan have not been run for the multiplier, and the cross-checks of the bandwidth against 1 / (2 pi R C) and of the conversion gain against a hand calculation are not written. The multiplier's supply current at slow_cold against typical is printed by ``multiplier_band`` and is not held by a row.
+No bench runs the calibration through the integrator's drift with the calibration switch, and the case with a forced offset current into one output is not run. No study prints the full scale against X1's range and the offset over samples for candidate full scales; the choice above rests on the figures of this page. The multiplier's supply current at slow_cold against typical is printed by ``multiplier_band`` and is not held by a row.

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -117,11 +118,70 @@ def figures(result):
             "worst_rf_mv": result.worst_rf_mv, "worst_lo_mv": result.worst_lo_mv}
 
 
+# the sign-off tool's own set-up less ngbehavior=hsa, under which every point of this circuit's DC sweeps fell
+# back to gmin or source stepping: a multiplier_grid run took about 5.5 min there against 36 s here
+SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10")
+CODES = re.compile(r"^(\w+_code) = (-?\d+)$", re.M)
+
+
+# the rest of the test cell, which the tool's netlist of the multiplier leaves out
+TEST_CELL = (Path("cells/gm_cell.spice"), Path("cells/bias.spice"))
+
+
+def simulate(bench, folder, header, netlist, others=TEST_CELL, seconds=1800):
+    """Runs a bench deck (title line, body, .end) after the header and netlist that the sign-off tool writes for
+    the corner and sample and the other cells' netlists, in folder, and returns its log; a failed or unfinished
+    run is a ProductError."""
+    lines = Path(bench).read_text().splitlines()
+    ends = [number for number, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not lines or not lines[0].startswith("*") or not ends:
+        raise ProductError(f"{bench} is not a deck with a title line and .end")
+    folder = Path(folder)
+    (folder / "spiceinit").mkdir(parents=True, exist_ok=True)
+    (folder / "spiceinit" / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    for other in others:
+        if not Path(other).is_file():
+            raise ProductError(f"no netlist at {other}")
+    deck = [lines[0], f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+            *(f".include {Path(other).resolve()}" for other in others), *lines[1:ends[-1]], ".end", ""]
+    (folder / "grid.sp").write_text("\n".join(deck))
+    environment = {**os.environ, "SPICE_USERINIT_DIR": str((folder / "spiceinit").resolve()), "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", "grid.sp"], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=seconds)
+    except FileNotFoundError:
+        raise ProductError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise ProductError(f"ngspice did not finish {bench} within {seconds} s") from None
+    log = done.stdout + done.stderr
+    (folder / "grid.log").write_text(log)
+    if done.returncode:
+        raise ProductError(f"ngspice failed on {bench} (exit {done.returncode}), see {folder / 'grid.log'}")
+    return log
+
+
+def run(bench):
+    """The figures of a bench run in the sign-off tool's folder, for its corner and sample."""
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        raise ProductError(f"{', '.join(missing)} not set: --run is for the sign-off tool's command benches")
+    log = simulate(bench, os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    codes = {name: float(value) for name, value in CODES.findall(log)}
+    return {**codes, **figures(fit(read(log)))}
+
+
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
     try:
+        if arguments[:1] == ["--run"]:
+            if len(arguments) != 2:
+                raise ProductError("usage: python -m sial_integrator.product --run BENCH")
+            found = run(arguments[1])
+            for name, value in found.items():
+                print(f"{name} = {float(value)!r}")
+            return 0
         if len(arguments) > 1:
-            raise ProductError("usage: python -m sial_integrator.product [LOG]")
+            raise ProductError("usage: python -m sial_integrator.product [LOG | --run BENCH]")
         if arguments:
             path = Path(arguments[0])
         elif os.environ.get("SIGNOFF_DIR"):
@@ -133,7 +193,7 @@ def main(argv=None):
         except OSError as error:
             raise ProductError(f"cannot read {path}: {error.strerror or error}") from None
         found = figures(fit(read(text)))
-    except ProductError as error:
+    except (ProductError, OSError) as error:
         print(f"product: {error}", file=sys.stderr)
         return 1
 

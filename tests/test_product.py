@@ -183,3 +183,34 @@ def test_main_fails_on_a_garbled_log(tmp_path, case, capsys):
     output = capsys.readouterr()
     assert "error_pct" not in output.out
     assert "is not grid I J VALUE" in output.err
+
+
+def test_run_needs_the_signoff_folders(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert product.main(["--run", "benches/multiplier_grid.sp"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_simulate_refuses_a_deck_without_end(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* no end\nv1 a 0 1\n")
+    with pytest.raises(product.ProductError, match="title line and .end"):
+        product.simulate(bench, tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+def test_simulate_refuses_a_missing_netlist(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* bench\nv1 a 0 1\n.end\n")
+    with pytest.raises(product.ProductError, match="no netlist at"):
+        product.simulate(bench, tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice",
+                         others=[tmp_path / "absent.spice"])
+
+
+def test_simulate_fails_when_ngspice_fails(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* bench\nx1 a b nosuchcell\n.end\n")
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    with pytest.raises(product.ProductError, match="ngspice failed"):
+        product.simulate(bench, tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", others=[])
