@@ -106,8 +106,9 @@ GRID = Grid()
 
 def multiplier_line(size=None):
     size = sizes.multiplier() if size is None else size
-    ports = ["out_p" if port == "out_p" else port for port in schematic.multiplier_ports(size)]
-    return "xm " + " ".join("vddm" if port == "vdd" else "0" if port == "vss" else port for port in ports) + " multiplier"
+    supplies = {"vdd": "vddm", "vss": "0"}
+    ports = [supplies.get(port, port) for port in schematic.multiplier_ports(size)]
+    return "xm " + " ".join(ports) + " multiplier"
 
 
 def trims(size=None, grid=GRID):
