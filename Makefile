@@ -6,7 +6,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CELLS := gm_cell gm_cell_10_20 bias
 # drawn at schematic level only, until their layouts exist
 SCHEMATICS := gm_net gm_trim boot_switch integrator clocks multiplier
-BENCHES := integrator_ac integrator_hold multiplier_band multiplier_grid
+BENCHES := integrator_ac integrator_hold multiplier_band multiplier_grid multiplier_startup
 SOURCES := $(wildcard sial_integrator/*.py sial_integrator/*.toml sial_integrator/templates/*.j2)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/cells/%.spice) $(SCHEMATICS:%=build/cells/%.spice)

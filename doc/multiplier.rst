@@ -97,9 +97,14 @@ multiplier_band.cm_error_mv   output common mode less vtrip, both inputs at zero
 multiplier_band.supply_ma     the multiplier's own supply current, both inputs at zero
 multiplier_grid.error_pct     9 by 9 DC grid over +-100 mV on both inputs at the trimmed codes, gain fitted by
                               least squares through the origin, largest deviation over the fitted full scale
+multiplier_startup.settle_us  vdd of the bias and the multiplier ramped from 0 V in 1 ns, 100 ns, 1 us and
+                              20 us, every trim at code 0 and both inputs at zero through 50 Ohm a side: the
+                              time after the ramp's end from which vgs, pref and amp stay within 10 mV of the
+                              operating point and the supply current within 1 %, over a run of 4 us past the
+                              ramp; a run whose last sample is outside prints 4 us
 ============================  ================================================================================
 
-``sial_integrator.product`` reads the grid from the run's log and prints the error, the fitted gain, the offset, both feedthroughs and the worst point, and ``tests/test_product.py`` checks it against grids worked out by hand. The rows design_multiplier_bandwidth (at least 1.2 GHz), design_multiplier_error (at most 4 %, at the corners and over 30 samples) and design_multiplier_common_mode (within 30 mV) hold the test cell on the schematic. The locked rows name the correlator's own multiplier_ac and multiplier_dc benches, which come with the correlator.
+``sial_integrator.product`` reads the grid from the run's log and prints the error, the fitted gain, the offset, both feedthroughs and the worst point, and ``tests/test_product.py`` checks it against grids worked out by hand. The rows design_multiplier_bandwidth (at least 1.2 GHz), design_multiplier_error (at most 4 %, at the corners and over 30 samples), design_multiplier_common_mode (within 30 mV) and design_multiplier_startup (at most 2 us, at the corners and at ss, 1.98 V, -40 C with resistors and capacitors high) hold the test cell on the schematic. The operating point of the start-up bench is ngspice's DC solution at the full supply, from the nodesets of the other benches. The locked rows name the correlator's own multiplier_ac and multiplier_dc benches, which come with the correlator.
 
 Figures
 -------

@@ -58,8 +58,8 @@ PULSE_V = 0.012
 LOAD = "50f"
 NODESET_V = 0.65
 PROBE = "@m.xi.x1p1.xmn1.msky130_fd_pr__nfet_01v8[delvto]"
-BENCHES = ("integrator_ac", "integrator_hold", "multiplier_band", "multiplier_grid")
-MULTIPLIER_BENCHES = ("multiplier_band", "multiplier_grid")
+BENCHES = ("integrator_ac", "integrator_hold", "multiplier_band", "multiplier_grid", "multiplier_startup")
+MULTIPLIER_BENCHES = ("multiplier_band", "multiplier_grid", "multiplier_startup")
 
 
 @dataclass(frozen=True)
@@ -104,6 +104,22 @@ class Grid:
 GRID = Grid()
 
 
+@dataclass(frozen=True)
+class Startup:
+    """The multiplier's power-up: its reference nodes, their band about the operating point in mV and the supply
+    current's in percent, the time run past the ramp's end and the last part of it, whose swing is printed, in us,
+    and the transient's step."""
+    nodes: tuple = ("vgs", "pref", "amp")
+    node_mv: int = 10
+    supply_pct: int = 1
+    after_us: int = 4
+    tail_us: int = 1
+    step: str = "2n"
+
+
+STARTUP = Startup()
+
+
 def multiplier_line(size=None):
     size = sizes.multiplier() if size is None else size
     supplies = {"vdd": "vddm", "vss": "0"}
@@ -123,7 +139,7 @@ def multiplier_context(grid=GRID):
     core = sizes.integrator()
     return {"instance_line": multiplier_line(), "trims": trims(grid=grid), "x1_units": core.x1_units,
             "self_units": core.self_units, "cross_units": core.cross_units, "mim": schematic.MIM,
-            "mim_side": f"{core.mim_side:g}", "nodeset_v": NODESET_V, **vars(grid)}
+            "mim_side": f"{core.mim_side:g}", "nodeset_v": NODESET_V, "startup": STARTUP, **vars(grid)}
 
 
 class BenchError(ValueError):
