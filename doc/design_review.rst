@@ -144,5 +144,10 @@ The integrator plan was revised after the first cut and the review above (two fo
      - blocks integrator_unity_gain at slow_cold after extraction
      - design_bias_pinned is tightened to 30 mV, and the slow_cold UGF is estimated with the unit's extracted capacitances on every core node before a core is chosen. The rebuilt core's network is a tenth of X1's width, which also removes most of the network's capacitance from the node.
      - design_bias_pinned at 30 mV after extraction; ``studies/core_parasitics.txt`` (the linear-range issue, 16, ``integrator.rst``); integrator_unity_gain at slow_cold on the extracted integrator with 50 fF in the layout issue (issue 20)
+   * - DR24
+     - typical and cold corners, after a supply ramp: the multiplier's reference relaxed without end, its wake pulling pref and leaving amp low.
+     - blocks the multiplier rows
+     - The wake lifts amp.
+     - design_multiplier_startup, its crossing row and fault pref_wake_startup
 
 Minor findings of the same review: an offset step of a tenth of 3 sigma left 18 mV to 28 mV of residue at 3 sigma, so the step is a twentieth (six magnitude bits), and two gain steps of gm1 / 55 give 28.8 dB rather than 29 dB, so the gain step is gm1 / 60. Both are sizes of the integrator issue.

@@ -62,9 +62,13 @@ group                  fingers (W/L, um)   reason
 reference              as in the table     the sense nfet's Vgs over 77 kOhm, near its zero-temperature current,
                                            gives about 25 uA; it was sized by runs outside the repository, and
                                            multiplier_band prints the cell's supply at every corner. A skewed
-                                           inverter on vgs pulls pref down while the resistor carries nothing,
-                                           because at slow_cold a code sweep of multiplier_grid once settled
-                                           in a second state with pref 0.85 V below vdd and vgs at zero
+                                           inverter on vgs lifts amp, the gain nfet's gate on the compensation
+                                           capacitor, while the resistor carries nothing, because at slow_cold
+                                           a code sweep of multiplier_grid once settled in a second state with
+                                           pref 0.85 V below vdd and vgs at zero. Lifting amp hands the current
+                                           to the loop's own path; a pull on pref leaves amp low, and after a
+                                           supply ramp the reference then relaxes without end at the cold
+                                           corners (the planted fault pref_wake)
 tail                   12 x 20/1           300 uA from the reference nfet's finger, 0.22 V of headroom at
                                            slow_cold is enough for a finger at 25 uA
 rf_pair                2 x 10/1 a side     long enough that the rf input compresses by under 3 % at slow_cold

@@ -316,7 +316,7 @@ MULTIPLIER_GROUPS = {
     "MRU": Group("reference_startup", "vdd", "pref", "amp", "vss"),
     "MRI": Group("reference_sleep_nfet", "asleep", "vgs", "vss", "vss"),
     "MRJ": Group("reference_sleep_pfet", "asleep", "vgs", "vdd", "vdd"),
-    "MRW": Group("reference_wake", "pref", "asleep", "vss", "vss"),
+    "MRW": Group("reference_wake", "vdd", "asleep", "amp", "vss"),
     "MT": Group("tail", "tail", "nref", "vss", "vss"),
     "MIP": Group("rf_pair", "fold_p", "rf_p", "tail", "vss"),
     "MIN": Group("rf_pair", "fold_n", "rf_n", "tail", "vss"),
@@ -414,8 +414,10 @@ def multiplier(table=None):
             lines.append(f"* {MULTIPLIER_SECTIONS[name]}")
         lines += group(name, part.drain, part.gate, part.source, part.body, size.fets[part.size])
         if name == "MRU":
-            lines.append("* a skewed inverter on vgs pulls pref down while the resistor carries nothing: at slow_cold the")
-            lines.append("* pfets leave a second state with pref about 0.85 V below vdd that the first start-up does not leave")
+            lines.append("* a skewed inverter on vgs lifts amp while the resistor carries nothing, because at slow_cold the")
+            lines.append("* pfets leave a second state with pref about 0.85 V below vdd that the first start-up does not leave;")
+            lines.append("* it lifts the gain nfet's gate on the compensation capacitor, so that the loop's own path carries")
+            lines.append("* the current and takes over, where a pull on pref would leave amp low")
         if name == "MRW":
             lines += [*(f"XRR{n + 1} {chain[n]} {chain[n + 1]} vss {reference.model} L={reference.length:g}"
                         for n in range(segments)),

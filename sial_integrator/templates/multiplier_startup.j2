@@ -33,6 +33,10 @@ x1{{ side }}{{ unit }} out_{{ side }} core_{{ side }} vgm 0 gm_cell
 ecore{{ side }} core_{{ side }} 0 vtrip 0 1
 {% endfor %}
 
+* Gear integration: under the trapezoidal rule the supply's current rings from step to step by about 1.6 %
+* about its value after a 1 ns ramp, with every node still, and would read as unsettled
+.option method=gear
+
 * the run's length and the last part, in which the swing is read, for the control section
 .csparam ramp_s = {ramp}
 .csparam stop_s = {ramp + {{ startup.after_us }}u}

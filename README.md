@@ -64,7 +64,7 @@ The gm_cell ports are `in`, `out`, `vgm` (the transconductor rail, also the pfet
 
 `benches/integrator_ac.sp` is written by `sial-integrator bench` from the templates, so that every calibrated bench runs the same search; `make` checks that the committed deck equals a fresh one. It calibrates the integrator's gain and offset trims as the chip would, then prints both UGFs, the output conductance and the DC gain at the calibrated codes. `benches/integrator_hold.sp` runs the same calibration, then the specification's 40 ns frame, and prints the droop of the held value, the pedestal, the held value against the core's output and against a leaky integration of the same input scaled to the 200 mV full scale, the residue after the next reset and the dead times at the switches. The planted fault `tests/faults/double_negative_resistance.patch` doubles the integrator's fixed cross-coupled pair, and two `[[fault]]` entries make signoff check that the integrator rows catch it.
 
-`benches/multiplier_band.sp` and `benches/multiplier_grid.sp` hold the multiplier in a test cell with the bias and X1's units as its load; the first prints the bandwidth of each input, the conversion gain, the output common mode against vtrip and the multiplier's supply current, and the second sets the multiplier's trims from the sign of its output and runs the 9 by 9 DC grid, whose error `python -m sial_integrator.product` computes from the run's log. `benches/multiplier_startup.sp` ramps the supply of the bias and the multiplier from 0 V and prints the time after the ramp from which the multiplier's reference nodes and supply current stay at their operating point. All three are written by `sial-integrator bench` like the integrator's.
+`benches/multiplier_band.sp` and `benches/multiplier_grid.sp` hold the multiplier in a test cell with the bias and X1's units as its load; the first prints the bandwidth of each input, the conversion gain, the output common mode against vtrip and the multiplier's supply current, and the second sets the multiplier's trims from the sign of its output and runs the 9 by 9 DC grid, whose error `python -m sial_integrator.product` computes from the run's log. `benches/multiplier_startup.sp` ramps the supply of the bias and the multiplier from 0 V and prints the time after the ramp from which the multiplier's reference nodes and supply current stay at their operating point. All three are written by `sial-integrator bench` like the integrator's. The planted fault `tests/faults/pref_wake.patch` moves the multiplier reference's wake from amp back to pref, and a `[[fault]]` entry makes signoff check that design_multiplier_startup_crossing catches it.
 
 `benches/gm_cell_op.sp` biases gm_cell on its own output at the pinned rail (vdd less 60 mV) and prints the trip voltage, the rail current and the small-signal conductance at each corner, and `benches/mismatch_keep.sp` prints one device's mismatch across a trim search. No specification row uses them, so `signoff run` skips them; run them with `signoff sim signoff/correlator.toml NAME`.
 
