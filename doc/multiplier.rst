@@ -68,7 +68,7 @@ reference              as in the table     the sense nfet's Vgs over 77 kOhm, ne
                                            pref 0.85 V below vdd and vgs at zero. Lifting amp hands the current
                                            to the loop's own path; a pull on pref leaves amp low, and after a
                                            supply ramp the reference then relaxes without end at the cold
-                                           corners (the planted fault pref_wake)
+                                           corners (the planted fault pref_wake.patch)
 tail                   12 x 20/1           300 uA from the reference nfet's finger, 0.22 V of headroom at
                                            slow_cold is enough for a finger at 25 uA
 rf_pair                2 x 10/1 a side     long enough that the rf input compresses by under 3 % at slow_cold
@@ -113,7 +113,7 @@ multiplier_startup.settle_us  vdd of the bias and the multiplier ramped from 0 V
 Figures
 -------
 
-``multiplier_band`` in the sign-off run of commit 1038683 on a clean clone (bias and gm_cell extracted, the multiplier's schematic), and ``multiplier_grid`` from ``signoff sim`` with ``--schematic`` of the tree that follows it:
+From the sign-off run of commit b1680ce on a clean clone (``.ci/run`` on two cores, 2026-12-23): ``multiplier_band`` and ``multiplier_startup`` with the bias and gm_cell extracted and the multiplier's schematic, and ``multiplier_grid`` by the project's command with the schematics of all three:
 
 =========  ===========  ===========  ==========  ===========  ==========  ===========  =========
 corner     bw rf (GHz)  bw lo (GHz)  cm (mV)     supply (mA)  headroom    conversion   error (%)
@@ -127,6 +127,21 @@ fast_hot   1.90         2.01         14.6        1.007        986         0.99  
 =========  ===========  ===========  ==========  ===========  ==========  ===========  =========
 
 Headroom is vdd less the higher fold node at +100 mV on both inputs, and conversion is the output per rf volt with lo at +100 mV, over 100 mV. The supply at slow_cold is 0.86 of typical. Over 30 samples at typical the largest error is 3.66 % (sample 16) and the mean 1.82 %, at trimmed codes.
+
+Start-up, the time after the ramp's end from which the reference and the supply current stay at their operating point (us):
+
+=====================  ======  ======  ======  ======
+corner                 1 ns    100 ns  1 us    20 us
+=====================  ======  ======  ======  ======
+typical                0.54    0.53    0.43    0
+slow_hot               0.48    0.46    0.47    0
+slow_cold              1.42    1.47    1.96    3.55
+fast_cold              0.75    0.74    0.64    0
+fast_hot               0.37    0.36    0.10    0
+ss, 1.98 V, -40 C      0.93    0.92    0.82    0
+=====================  ======  ======  ======  ======
+
+A 0 means that the reference and the supply were inside their bands before the ramp ended. At slow_cold after the 20 us ramp the reference's own nodes settle by the ramp's end, but the supply current follows vtrip, and vgm and vtrip stay near 1.15 V and 0.52 V, against 1.59 V and 0.70 V, for about 3 us after the ramp before they rise; design_multiplier_startup misses there and stands in ``signoff/pending``. The bench steps at 2 ns under Gear's rule. At that step the cell with the wake on pref settled at typical after the 1 ns ramp, where steps of 0.2 ns showed its relaxation; the built cell settles with 0.2 ns steps under the trapezoidal rule after the three short ramps at typical, slow_cold, fast_cold and ss and ff at 1.98 V and -40 C (runs outside the repository).
 
 ``tests/test_multiplier_checks.py`` compares, at typical, the lo bandwidth with 1 / (2 pi R C) from the load and the capacitance that the operating point puts on out_p, and the conversion gain with gm_rf R times the quad's fraction of conductance steered at +100 mV of lo. Both agree within 1 %.
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from sial_integrator import benches, decks, runner
+from sial_integrator import benches, runner
 
 ROOT = Path(__file__).parent.parent
 STANDIN = ROOT / "tests" / "cases" / "multiplier_startup_standin.spice"
@@ -19,13 +19,13 @@ PERIOD_US = 1 / 30
 
 
 def settle(folder, ramp="1n", deck=None, **params):
-    path = folder / "multiplier_startup.sp"
-    path.write_text(benches.text("multiplier_startup") if deck is None else deck)
-    # the parameters come last, as the sign-off tool sets them, so that they override the deck's own ramp
+    # the stand-ins need no models, so the deck is the bench's body after vdd and the stand-ins, with the
+    # parameters last, as the sign-off tool sets them, so that they override the deck's own ramp
+    text = benches.text("multiplier_startup") if deck is None else deck
+    body = text.split("\n", 1)[1].rsplit("\n.end", 1)[0]
     lines = "\n".join(f".param {name}={value}" for name, value in {"ramp": ramp, **params}.items())
-    text = decks.bench(path, decks.corner("typical"), [STANDIN]).replace("\n.end\n", f"\n{lines}\n.end\n")
-    result = runner.run([runner.Run("standin", text, ("settle_us",))], folder / "runs", workers=1)[0]
-    return result
+    deck = f"* multiplier_startup on stand-ins\n.param vdd=1.8\n.include {STANDIN}\n{body}\n{lines}\n.end\n"
+    return runner.run([runner.Run("standin", deck, ("settle_us",))], folder / "runs", workers=1)[0]
 
 
 def figure(folder, **params):
