@@ -68,7 +68,8 @@ reference              as in the table     the sense nfet's Vgs over 77 kOhm, ne
                                            pref 0.85 V below vdd and vgs at zero. Lifting amp hands the current
                                            to the loop's own path; a pull on pref leaves amp low, and after a
                                            supply ramp the reference then relaxes without end at the cold
-                                           corners (the planted fault pref_wake.patch)
+                                           corners, and at typical at 0.2 ns steps (the planted fault
+                                           pref_wake.patch)
 tail                   12 x 20/1           300 uA from the reference nfet's finger, 0.22 V of headroom at
                                            slow_cold is enough for a finger at 25 uA
 rf_pair                2 x 10/1 a side     long enough that the rf input compresses by under 3 % at slow_cold

@@ -42,33 +42,8 @@ vlocm lo_cm 0 dc {{ lo_cm }}
 * load: X1 of the integrator, four gm_cell units a side, their outputs held at vtrip, because a core would
 * integrate the DC grid to its rails and only slow the sweep
 {% endif %}
-{% for side in ("p", "n") %}
-{% for unit in range(1, x1_units + 1) %}
-x1{{ side }}{{ unit }} out_{{ side }} core_{{ side }} vgm 0 gm_cell
-{% endfor %}
-{% if core %}
-xc{{ side }} core_{{ side }} 0 {{ mim }} W={{ mim_side }} L={{ mim_side }}
-{% else %}
-ecore{{ side }} core_{{ side }} 0 vtrip 0 1
-{% endif %}
-{% endfor %}
-{% if core %}
-{% for unit in range(1, self_units + 1) %}
-x5_{{ unit }} core_p core_p vgm 0 gm_net
-x4_{{ unit }} core_n core_n vgm 0 gm_net
-{% endfor %}
-{% for unit in range(1, cross_units + 1) %}
-x6_{{ unit }} core_n core_p vgm 0 gm_net
-x3_{{ unit }} core_p core_n vgm 0 gm_net
-{% endfor %}
-{% endif %}
-
-.nodeset v(xb.og)=0.75 v(xb.pg)=0.8 v(xb.ra)=1.2 v(xb.rb)=1.2 v(vgm)=1.2
-{% if core %}
-.nodeset v(core_p)={{ nodeset_v }} v(core_n)={{ nodeset_v }}
-{% endif %}
-.nodeset v(out_p)={{ nodeset_v }} v(out_n)={{ nodeset_v }}
-{%- endmacro %}
+{{ load(core) }}
+{{ nodesets(core) }}{%- endmacro %}
 
 {% macro search(trim) -%}
 {% if trim.rf == 0 and trim.lo == 0 %}
@@ -119,4 +94,37 @@ set code_{{ trim.name }} = "$&code"
 alter vcode{{ trim.name }} dc = $code_{{ trim.name }}
 echo {{ trim.name }}_code = $code_{{ trim.name }}
 destroy all
+{%- endmacro %}
+
+{#- X1's four gm_cell units a side, on a core of the integrator's network units and MIM capacitors or with their
+    outputs held at vtrip -#}
+{% macro load(core=True) -%}
+{% for side in ("p", "n") %}
+{% for unit in range(1, x1_units + 1) %}
+x1{{ side }}{{ unit }} out_{{ side }} core_{{ side }} vgm 0 gm_cell
+{% endfor %}
+{% if core %}
+xc{{ side }} core_{{ side }} 0 {{ mim }} W={{ mim_side }} L={{ mim_side }}
+{% else %}
+ecore{{ side }} core_{{ side }} 0 vtrip 0 1
+{% endif %}
+{% endfor %}
+{% if core %}
+{% for unit in range(1, self_units + 1) %}
+x5_{{ unit }} core_p core_p vgm 0 gm_net
+x4_{{ unit }} core_n core_n vgm 0 gm_net
+{% endfor %}
+{% for unit in range(1, cross_units + 1) %}
+x6_{{ unit }} core_n core_p vgm 0 gm_net
+x3_{{ unit }} core_p core_n vgm 0 gm_net
+{% endfor %}
+{% endif %}
+{%- endmacro %}
+
+{% macro nodesets(core=True) -%}
+.nodeset v(xb.og)=0.75 v(xb.pg)=0.8 v(xb.ra)=1.2 v(xb.rb)=1.2 v(vgm)=1.2
+{% if core %}
+.nodeset v(core_p)={{ nodeset_v }} v(core_n)={{ nodeset_v }}
+{% endif %}
+.nodeset v(out_p)={{ nodeset_v }} v(out_n)={{ nodeset_v }}
 {%- endmacro %}

@@ -1,3 +1,4 @@
+{% import "multiplier.j2" as parts with context -%}
 * multiplier_startup: the multiplier and the bias powered up from 0 V by a supply ramp, and the time after the
 * ramp's end from which the multiplier's reference nodes and supply current stay at their operating point
 {{ generated }}
@@ -26,13 +27,7 @@ rlop lo_cm lo_p 50
 rlon lo_cm lo_n 50
 
 * load: X1 of the integrator, four gm_cell units a side, their outputs held at vtrip
-{% for side in ("p", "n") %}
-{% for unit in range(1, x1_units + 1) %}
-x1{{ side }}{{ unit }} out_{{ side }} core_{{ side }} vgm 0 gm_cell
-{% endfor %}
-ecore{{ side }} core_{{ side }} 0 vtrip 0 1
-{% endfor %}
-
+{{ parts.load(core=False) }}
 * Gear integration: under the trapezoidal rule the supply's current rings from step to step by about 1.6 %
 * about its value after a 1 ns ramp, with every node still, and would read as unsettled
 .option method=gear
@@ -42,8 +37,7 @@ ecore{{ side }} core_{{ side }} 0 vtrip 0 1
 .csparam stop_s = {ramp + {{ startup.after_us }}u}
 .csparam tail_from_s = {ramp + {{ startup.after_us - startup.tail_us }}u}
 
-.nodeset v(xb.og)=0.75 v(xb.pg)=0.8 v(xb.ra)=1.2 v(xb.rb)=1.2 v(vgm)=1.2
-.nodeset v(out_p)={{ nodeset_v }} v(out_n)={{ nodeset_v }}
+{{ parts.nodesets(core=False) }}
 
 .control
 * the operating point at the full supply (the sources' DC values)

@@ -1,6 +1,7 @@
-* Stand-ins for the cells of multiplier_startup, so that its settling figure can be worked out by hand: each
-* reference node charges through 1 MOhm onto C toward half of vdd, amp carries a 30 MHz sine of amplitude wobble
-* on top, and the supply current is g times a node that charges likewise. The time constants are parameters.
+* Stand-ins for the cells of multiplier_startup, whose settling figure then has a closed form, worked in
+* tests/test_multiplier_startup.py: each reference node charges through 1 MOhm onto C toward half of vdd, amp
+* carries a 30 MHz sine of amplitude wobble on top, and the supply current is g times a node that charges
+* likewise. The time constants are parameters.
 .param tau_vgs=0.1u tau_pref=0.1u tau_amp=0.1u tau_supply=0.1u wobble=0
 
 .subckt bias vdd vss vgm vtrip ioffset imult
