@@ -232,8 +232,8 @@ def bias(table=None, kit="sky130A"):
     mirrors = [name for name, group, _ in bias_devices(size) if group.size in ("mirror", "driver")]
     rows += [Row(mirrors[start:start + 3]) for start in range(0, len(mirrors), 3)]
     rows[-1].items.append("MNW")
-    rows += [Row(["MNT", "MNM", "MNO", "MCC"]),
-             Row(["MLA", "MLB", "MOA", "MOB", "MSU"], after="XR1"), Row(["MIA", "MIB"], after="XR1"),
+    rows += [Row(["MNT", "MNP", "MNS", "MSK", "MNM", "MNO"]), Row(["MCC"]), Row(["MFA", "MFB", "MFD"]),
+             Row(["MCA", "MCB", "MSU", "MSF"], after="XR1"), Row(["MIA", "MIB"], after="XR1"),
              Row(references), Row(["MPA", "MPB", "MPN", "MPD", "MPS", "MPR"])]
     placed = [name for row in rows for name in row.items]
     if sorted(placed) != sorted(items):

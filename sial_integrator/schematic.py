@@ -53,13 +53,15 @@ BIAS_GROUPS = {
     "MPR": Group("source", "vgm", "pg", "vdd", "vdd", rail=True),
     "MIA": Group("pair", "xa", "ra", "tail", "vss"),
     "MIB": Group("pair", "xb", "rb", "tail", "vss"),
-    "MLA": Group("load", "xa", "xa", "vdd", "vdd"),
-    "MLB": Group("load", "xb", "xb", "vdd", "vdd"),
-    "MOA": Group("load", "og", "xa", "vdd", "vdd"),
-    "MOB": Group("load", "nm", "xb", "vdd", "vdd"),
+    "MFA": Group("fold", "xa", "pc", "vdd", "vdd"),
+    "MFB": Group("fold", "xb", "pc", "vdd", "vdd"),
+    "MFD": Group("fold", "pc", "pc", "vdd", "vdd"),
+    "MCA": Group("cascode", "nm", "pc", "xa", "vdd"),
+    "MCB": Group("cascode", "og", "pc", "xb", "vdd"),
     "MNM": Group("amplifier_mirror", "nm", "nm", "vss", "vss"),
     "MNO": Group("amplifier_mirror", "og", "nm", "vss", "vss"),
     "MNT": Group("tail", "tail", "nd", "vss", "vss"),
+    "MNP": Group("fold_sink", "pc", "nd", "vss", "vss"),
     "MNX": Group("driver", "pg", "og", "vss", "vss"),
     "MCC": Group("compensation", "vss", "og", "vss", "vss"),
     "MND": Group("mirror", "nd", "nd", "vss", "vss"),
@@ -67,14 +69,20 @@ BIAS_GROUPS = {
     "MNU": Group("mirror", "imult", "nd", "vss", "vss"),
     "MNW": Group("startup_pull", "su", "vdd", "vss", "vss"),
     "MSU": Group("startup_switch", "og", "su", "vdd", "vdd"),
+    "MSF": Group("fold_start_pull", "sf", "vss", "vdd", "vdd"),
+    "MNS": Group("fold_start_sense", "sf", "nd", "vss", "vss"),
+    "MSK": Group("fold_start_switch", "pc", "sf", "vss", "vss"),
     "MDC": Group("decoupling", "vss", "vgm", "vss", "vss"),
 }
 
 BIAS_SECTIONS = {
     "MPA": "sources on pg",
-    "MIA": "amplifier: og rises with v(ra) - v(rb); the pg driver matches the output mirror's current density",
+    "MIA": "amplifier: a folded cascode, whose fold keeps the input pair in saturation with its gates near vdd; og rises\n"
+           "* with v(ra) - v(rb), and the fold sources and the cascodes share the gate pc of the long diode MFD",
     "MND": "current copy and the bias-current outputs",
     "MNW": "start-up: charges og while the sources carry no current",
+    "MSF": "the fold's start-up: holds pc low until nd carries current, so that the fold's gate line starts below its\n"
+           "* operating point and its diode lifts it there",
     "MDC": "trip-voltage replica and rail decoupling",
 }
 

@@ -117,9 +117,10 @@ def rail(table=None):
 
 
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
-BIAS_DEVICES = {"source": "pfet", "load": "pfet", "pair": "nfet", "mirror": "nfet", "driver": "nfet", "tail": "nfet",
-                "amplifier_mirror": "nfet", "compensation": "nfet", "startup_pull": "nfet",
-                "startup_switch": "pfet", "decoupling": "nfet"}
+BIAS_DEVICES = {"source": "pfet", "fold": "pfet", "cascode": "pfet", "pair": "nfet", "mirror": "nfet", "driver": "nfet",
+                "tail": "nfet", "fold_sink": "nfet", "amplifier_mirror": "nfet", "compensation": "nfet",
+                "startup_pull": "nfet", "startup_switch": "pfet", "fold_start_pull": "pfet", "fold_start_sense": "nfet",
+                "fold_start_switch": "nfet", "decoupling": "nfet"}
 BIAS_COUNTS = {"wide_units": 2, "rail_units": 1}
 
 
@@ -171,7 +172,7 @@ def bias(table=None):
         counts[key] = _count(f"bias.{key}", entry[key], least)
     resistor = poly("bias.resistor", entry.get("resistor"))
     fets = groups("bias", entry, BIAS_DEVICES)
-    for name in ("tail", "amplifier_mirror", "driver"):
+    for name in ("tail", "fold_sink", "fold_start_sense", "driver"):
         if (fets[name].finger_width, fets[name].length) != (fets["mirror"].finger_width, fets["mirror"].length):
             raise SizeError(f"bias.{name} must have the finger of bias.mirror, so that their currents scale by finger count")
     return Bias(counts["wide_units"], counts["rail_units"], resistor, fets)

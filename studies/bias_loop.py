@@ -12,7 +12,8 @@ from pathlib import Path
 from sial_integrator import decks, runner, schematic, sizes
 
 CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
-LOADS = 18
+# one load for every rail source unit but the vtrip replica's, as in the bias benches
+LOADS = sizes.bias().rail_units - 1
 
 
 def broken(text):
@@ -83,7 +84,7 @@ def main(folder="build/studies/bias_loop"):
     rails = {corner.name: result.values["rail_v"] for corner, result in zip(corners, loops)}
     caps = runner.require(runner.run([runner.Run(f"decoupling.{corner.name}", decoupling_deck(corner, rails[corner.name]),
                                                  ("decoupling_pf",)) for corner in corners], folder, progress=lambda line: None))
-    print("# .venv/bin/python studies/bias_loop.py  (schematic bias with eighteen gm_cell loads)")
+    print(f"# .venv/bin/python studies/bias_loop.py  (schematic bias with {LOADS} gm_cell loads)")
     print(f"{'corner':10s} {'vgm (V)':>8s} {'loop gain (dB)':>15s} {'crossing (MHz)':>15s} {'margin (deg)':>13s} {'decoupling (pF)':>16s}")
     for corner, loop, cap in zip(corners, loops, caps):
         values = loop.values
@@ -92,8 +93,8 @@ def main(folder="build/studies/bias_loop"):
         else:
             figures = f"{values['gain_db']:15.1f} {'-':>15s} {'-':>13s}"
         print(f"{corner.name:10s} {values['rail_v']:8.3f} {figures} {cap.values['decoupling_pf']:16.2f}")
-    print("loop gain at 1 kHz with every loop through og open; at slow_cold the rail pins and the amplifier has no headroom,")
-    print("so the loop is open there (no crossing)")
+    print("loop gain at 1 kHz with every loop through og open; at slow_cold the rail pins: og is high, the driver holds pg")
+    print("near vss and the sources are in triode, so the loop has no gain there (no crossing)")
 
     # the crossings outside the specification's corners, once, with benches/bias_op.sp
     crossings = list(decks.crossings(decks.corners()).values())

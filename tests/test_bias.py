@@ -109,13 +109,15 @@ def test_decoupling_at_least_10_pf(tmp_path, corner_name):
 
 
 # second simulation: the loop broken at og (studies/bias_loop.py) against a series source between pg and
-# the gates of the reference's two sources (Middlebrook's voltage injection, a high-impedance load there)
+# the gates of the reference's two sources and of the current copy MPN (Middlebrook's voltage injection, a
+# high-impedance load there); MPN is in it because nd biases the amplifier's tail and fold, a second path from
+# pg to og that the break at og opens too
 
 def test_crossing_against_voltage_injection(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     loop = study("bias_loop")
     corner = decks.corner("typical")
-    injected = re.sub(r"^(XMP[AB]\d+ r[ab]) pg ", r"\1 pgl ", schematic.bias(), flags=re.M)
+    injected = re.sub(r"^(XMP[AB]\d+ r[ab]|XMPN\d+ nd) pg ", r"\1 pgl ", schematic.bias(), flags=re.M)
     injected = injected.replace(".ends bias", "vinject pgl pg dc 0 ac 1\n.ends bias")
     deck = loop.loop_deck(corner).replace(loop.broken(schematic.bias()), injected)
     deck = deck.replace("-v(xb.og) / v(xb.gate)", "-v(xb.pg) / v(xb.pgl)")

@@ -102,12 +102,14 @@ def test_matched_devices_alike(drawn, text):
         assert names.index(group[-1]) - names.index(group[0]) == len(group) - 1
 
     together("MIA", "MIB")
-    together("MLA", "MLB", "MOA", "MOB")
+    together("MFA", "MFB", "MFD")
+    together("MCA", "MCB")
     together("XREFA", *(f"XREFC{n}" for n in range(1, sizes.bias().wide_units + 1)), "XTRIP")
     sources = [placed[name] for name in ("MPA", "MPB", "MPN", "MPD", "MPS", "MPR")]
     assert len({instance.y for instance in sources}) == 1
-    mirrors = [instance.cell.name for instance in drawn.instances if re.match(r"MN[DXFUTMO]\d*$", instance.name)]
-    assert {re.sub(r"_\d+$", "", name) for name in mirrors} == {"bias_mirror", "bias_driver", "bias_tail", "bias_amplifier_mirror"}
+    mirrors = [instance.cell.name for instance in drawn.instances if re.match(r"MN[DXFUTMOP]\d*$", instance.name)]
+    assert {re.sub(r"_\d+$", "", name) for name in mirrors} == {"bias_mirror", "bias_driver", "bias_tail", "bias_fold_sink",
+                                                               "bias_amplifier_mirror"}
     assert len({placed[name].y for name in ("MNM", "MNO")}) == 1
     getcells = re.findall(r"^getcell .*$", text.split("load bias -silent")[1], re.MULTILINE)
     assert getcells and all(re.fullmatch(r"getcell \S+ child 0 0 parent \S+ \S+", line) for line in getcells)

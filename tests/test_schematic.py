@@ -53,6 +53,10 @@ def test_bias_groups_one_instance_a_finger():
     assert count("MNX") == size.fets["driver"].fingers
     assert count("REFC") == size.wide_units
     assert count("MNT") == size.fets["tail"].fingers
+    assert count("MNP") == size.fets["fold_sink"].fingers
+    assert count("MFA") == count("MFB") == count("MFD") == size.fets["fold"].fingers
+    assert count("MCA") == count("MCB") == size.fets["cascode"].fingers
+    assert count("MNM") == count("MNO") == size.fets["amplifier_mirror"].fingers
     assert count("MDC") == size.fets["decoupling"].fingers
     assert not any(re.search(r"\bm=", line, re.I) for line in lines)
 

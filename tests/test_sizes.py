@@ -90,6 +90,7 @@ def test_committed_bias_reads():
     (None, "spare", 1, r"bias has unknown keys spare"),
     ("tail", "length", 1.0, r"bias\.tail must have the finger of bias\.mirror"),
     ("driver", "finger_width", 2.0, r"bias\.driver must have the finger of bias\.mirror"),
+    ("fold_sink", "length", 2.5, r"bias\.fold_sink must have the finger of bias\.mirror"),
 ])
 def test_bias_size_past_each_bound_fails(group, key, value, words):
     with pytest.raises(sizes.SizeError, match=words):

@@ -45,10 +45,15 @@ finger_width = 8.0
 fingers = 2
 length = 0.5
 
-[bias.load]
+[bias.fold]
 finger_width = 8.0
 fingers = 4
-length = 1.0
+length = 4.0
+
+[bias.cascode]
+finger_width = 8.0
+fingers = 4
+length = 0.5
 
 [bias.pair]
 finger_width = 4.0
@@ -70,10 +75,15 @@ finger_width = 1.0
 fingers = 2
 length = 2.0
 
-[bias.amplifier_mirror]
+[bias.fold_sink]
 finger_width = 1.0
-fingers = 4
+fingers = 2
 length = 2.0
+
+[bias.amplifier_mirror]
+finger_width = 2.0
+fingers = 4
+length = 4.0
 
 [bias.compensation]
 finger_width = 10.0
@@ -89,6 +99,21 @@ length = 15.0
 finger_width = 0.42
 fingers = 1
 length = 1.0
+
+[bias.fold_start_pull]
+finger_width = 0.42
+fingers = 1
+length = 15.0
+
+[bias.fold_start_sense]
+finger_width = 1.0
+fingers = 1
+length = 2.0
+
+[bias.fold_start_switch]
+finger_width = 1.0
+fingers = 1
+length = 0.5
 
 [bias.decoupling]
 finger_width = 6.0
