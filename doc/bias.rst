@@ -41,11 +41,13 @@ One gm_cell with its input on its output (XREFA) sits on the reference rail ra, 
 Amplifier and start-up
 ----------------------
 
-The amplifier is a symmetrical OTA: an nfet pair at 4/4 um (two fingers), pfet mirrors of 8/1 um (four fingers) and an nfet output mirror of the 1/2 um finger, with its tail at an eighth of the reference current. Its output og drives 64 fingers of the same 1/2 um nfet, whose drain is the gate line pg of all the sources, held up by a diode-connected source unit. The output mirror and the pg driver run at the same current per finger, so the OTA is balanced at the output voltage that the driver needs at every corner, and the systematic offset is well under a millivolt. With three fingers of 10/10 um of nfet capacitance on og, besides the driver's gate, the loop gain crosses 0 dB at 3.3 MHz to 4.0 MHz with 65 to 67 degrees of phase margin at the four regulated corners (``studies/bias_loop.txt``, schematic, loop broken at og). A series source at the gates of the reference's two sources gave, at typical in the run made for this page, a crossing 9 percent higher and a margin one degree lower (``tests/test_bias.py`` holds them within 15 percent and 5 degrees). The two methods differ at 1 kHz (49 dB against 71 dB), because breaking at og opens every loop through og, while the series source opens only the loop through the two sources; they agree where the margin is read.
+The amplifier is a folded cascode, so that its input pair stays in saturation with its gates near vdd, where the reference rails sit at slow_cold. The nfet pair (4/4 um, two fingers) has its tail at an eighth of the reference current (two fingers of the mirror's 1/2 um nfet on nd). Its drains xa and xb are the fold nodes: pfet sources of 8/4 um (four fingers, MFA and MFB) feed them from vdd with an eighth of the reference current each, twice the pair's half of the tail, and pfet cascodes of 8/0.5 um (four fingers, MCA and MCB) take the rest down to an nfet output mirror of 2/4 um (four fingers), whose diode is on MCA's drain nm and whose output is og, so og rises with v(ra) - v(rb). The sources and the cascodes share one gate line pc, set by a diode of the sources' size (MFD) that two mirror fingers on nd (MNP) feed. The kit's pfet threshold rises with channel length (at ss and -40 C, about 1.15 V to 1.25 V at 1 um and more against 0.83 V at 0.15 um), so the 0.5 um cascode needs less gate-source voltage than the 4 um source at the same current, and the difference, 0.16 V to 0.24 V at the five corners, is the drain-source voltage left to each source. The fold nodes sit at 1.38 V (slow_cold) to 1.80 V (fast_cold), far above the pair's tail. A pair with pfet diode loads cannot work there: a diode load needs more than the pair's threshold at ss and -40 C, which puts the pair's drains within tens of millivolts of its tail, in triode.
 
-With no current in the reference, og floats and nothing starts. A source unit (MPS) then carries no current, a long nfet (0.42/15 um) pulls its drain su to vss, and a small pfet (0.42/1 um) charges og from vdd. Once the sources conduct, MPS lifts su to vdd and the start-up switch is off. The start-up acts on og, not on pg, so that the slow node is charged once and the OTA takes over from there.
+og drives 64 fingers of the mirror's 1/2 um nfet, whose drain is the gate line pg of all the sources, held up by a diode-connected source unit. With three fingers of 10/10 um of nfet capacitance on og, besides the driver's gate, the loop gain is 53.8 dB to 55.0 dB at 1 kHz and crosses 0 dB at 2.97 MHz to 3.61 MHz with 71.8 to 72.9 degrees of phase margin at the four regulated corners (``studies/bias_loop.txt``, schematic, eleven loads, loop broken at og). A series source between pg and the gates of the reference's two sources and of MPN gave, at typical in the run made for this page, a crossing 4 percent higher and the same margin within 0.1 degree (``tests/test_bias.py`` holds them within 15 percent and 5 degrees). MPN must be in it, because nd biases the amplifier's tail and fold, a second path from pg to og that the break at og opens; with the two reference sources alone the series source read 65.8 degrees.
 
-At slow_cold the unit cannot reach its regulated gm below vdd, the reference rail rises towards vdd, the OTA inputs run out of headroom and og goes high. The driver then pulls pg low and the source enters triode, and vgm pins within about 20 mV of vdd. The current outputs follow pg, so at slow_cold they carry about 120 uA instead of about 29 uA. The op benches give ngspice a ``.nodeset`` near the regulated state, because from an arbitrary start Newton can settle on a state that the start-up would leave; bias_op prints the amplifier's input error (``reference_error_mv``) so that a wrong operating point shows.
+With no current in the reference, og floats and nothing starts. A source unit (MPS) then carries no current, a long nfet (0.42/15 um) pulls its drain su to vss, and a small pfet (0.42/1 um) charges og from vdd. Once the sources conduct, MPS lifts su to vdd and the start-up switch is off. The start-up acts on og, not on pg, so that the slow node is charged once and the amplifier takes over from there. The fold has a start-up of its own, because the sources' gate capacitance (about 3 pF) would carry pc up with vdd during a supply ramp, and the eighth of the reference current in MNP would then take about a microsecond to bring it down. A weak pfet (0.42/15 um) holds a node sf high until a finger of the mirror's nfet on nd pulls it down once the reference runs, and an nfet (1/0.5 um) on sf holds pc low meanwhile, so that MFD lifts pc to its operating point from below. Once the bias runs, sf sits at 6 mV (slow_cold) to 86 mV (fast_cold).
+
+At slow_cold the unit cannot reach its regulated gm below vdd, and the reference rails rise towards vdd. The fold keeps the amplifier's gain there: v(ra) - v(rb) stays about a millivolt above zero, og rises to about 1.14 V, the driver pulls pg to about 60 mV, the sources enter triode and vgm pins 14 mV below vdd. There the reference's two branches differ by only a few percent of their current, so an offset of the amplifier that favours og falling is met by a v(ra) - v(rb) of the same size a little short of the deepest triode, and the amplifier's offset still moves the pinned rail by some millivolts (design_bias_pinned_mismatch, below). The current outputs follow pg, so at slow_cold they carry about 260 uA instead of about 29 uA. The op benches give ngspice a ``.nodeset`` near the regulated state, because from an arbitrary start Newton can settle on a state that the start-up would leave; bias_op prints the amplifier's input error (``reference_error_mv``) so that a wrong operating point shows.
 
 Source, decoupling and vtrip
 ----------------------------
@@ -59,52 +61,56 @@ vtrip is the output of a gm_cell with its input on its output, on vgm (XTRIP). I
 Layout
 ------
 
-``sial_integrator.layout`` draws the bias from the same table with Magic's sky130 device generators, each group of fingers as one generator device (or several of at most eight or ten fingers), and the five gm_cell instances as the gm_cell drawn alone. From the bottom up the cell holds the decoupling in five rows, the nfet mirrors and the pg driver in rows of three devices, the tail, the OTA's output mirror and the compensation, the start-up pull-down, the row of gm_cell replicas with the resistor and, to their right, the OTA's pfets and input pair, and at the top the pfet sources on pg in one row. Every terminal rises on metal2 to a metal3 track of its net in a channel above its row, and a net that appears in several channels is joined on a metal2 column left of the rows. The ports are labelled on metal3 at the left edge.
+``sial_integrator.layout`` draws the bias from the same table with Magic's sky130 device generators, each group of fingers as one generator device (or several of at most eight or ten fingers), and the five gm_cell instances as the gm_cell drawn alone. From the bottom up the cell holds the decoupling in five rows, the nfet mirrors and the pg driver in rows of three devices with the start-up pull-down, the amplifier's tail, fold sink, the fold start-up's two nfets and the output mirror in one row, the compensation, the fold sources and their diode, the row of gm_cell replicas with the resistor and, to their right, the cascodes with the two start-up pfets and above them the input pair, and at the top the pfet sources on pg in one row. Every terminal rises on metal2 to a metal3 track of its net in a channel above its row, and a net that appears in several channels is joined on a metal2 column left of the rows. The ports are labelled on metal3 at the left edge.
 
-In ``signoff run signoff/correlator.toml`` on 2026-12-21 the cell passes the kit's KLayout DRC deck and Magic's full rules, LVS matches its 268 devices and six ports, and the extraction adds 1.26 pF of wiring capacitance. The cell covers 10,470 um2, and its row of sources ends inside the width that the mirror rows set.
+In the sign-off run named under Results the cell passes the kit's KLayout DRC deck and Magic's full rules, LVS matches its 263 devices and six ports, and the extraction adds 1.42 pF of wiring capacitance. The cell covers 11,916 um2 (68.1 um by 175.1 um).
 
 Rows of the project's own
 -------------------------
 
-``signoff/correlator.toml`` holds four rows of the project's own on the bias, which signoff checks on the extracted netlist like the specification's rows:
+``signoff/correlator.toml`` holds five rows of the project's own on the bias, which signoff checks on the extracted netlist like the specification's rows:
 
-===================  ===================================  ===============  ===========================
-row                  figure                               limit            corners
-===================  ===================================  ===============  ===========================
-design_bias_gm       bias_op.unit_gm_us                   520 to 1140 uS   all but slow_cold
-design_bias_pinned   bias_op.rail_headroom_mv             at most 30 mV    slow_cold
-design_vtrip         bias_op.vtrip_error_mv               -10 to 10 mV     all
-design_bias_startup  bias_startup.settle_us, ramps of     at most 2 us     all
-                     1 ns and 1 us
-===================  ===================================  ===============  ===========================
+===========================  ===================================  ===============  ===========================
+row                          figure                               limit            corners
+===========================  ===================================  ===============  ===========================
+design_bias_gm               bias_op.unit_gm_us                   520 to 1140 uS   all but slow_cold
+design_bias_pinned           bias_op.rail_headroom_mv             at most 30 mV    slow_cold
+design_bias_pinned_mismatch  bias_op.rail_headroom_mv, 30         at most 30 mV    slow_cold
+                             mismatch samples
+design_vtrip                 bias_op.vtrip_error_mv               -10 to 10 mV     all
+design_bias_startup          bias_startup.settle_us, ramps of     at most 2 us     all
+                             1 ns and 1 us
+===========================  ===================================  ===============  ===========================
 
-The band of design_bias_gm comes from the first cut (``first_cut.rst``). There the unit at 880 uS gives UGFs from 678 MHz (fast_cold, 50 fF) to 770 MHz (slow_hot, no load) at the regulated corners. At a fixed node capacitance the UGF scales with gm, so 400 MHz with the load needs at least 880 x 400 / 678 = 519 uS at every corner, and 1.0 GHz without it allows at most 880 x 1000 / 770 = 1143 uS, which give 520 uS and 1140 uS once rounded inward. The band is a first-order one, because the device capacitance of the node moves a little with the rail. slow_cold is left out of it, because the rail pins there and the unit gives the most gm it can, and design_bias_pinned holds that corner instead. Its limit was 80 mV until design review DR23: the pinned unit loses about 1 % of gm a millivolt of headroom (659 uS at 20 mV, 435 uS at 60 mV), and the integrator's slow_cold UGF after extraction leaves no room for more than about 30 mV.
+The band of design_bias_gm comes from the first cut (``first_cut.rst``). There the unit at 880 uS gives UGFs from 678 MHz (fast_cold, 50 fF) to 770 MHz (slow_hot, no load) at the regulated corners. At a fixed node capacitance the UGF scales with gm, so 400 MHz with the load needs at least 880 x 400 / 678 = 519 uS at every corner, and 1.0 GHz without it allows at most 880 x 1000 / 770 = 1143 uS, which give 520 uS and 1140 uS once rounded inward. The band is a first-order one, because the device capacitance of the node moves a little with the rail. slow_cold is left out of it, because the rail pins there and the unit gives the most gm it can, and design_bias_pinned holds that corner instead, with design_bias_pinned_mismatch over mismatch, where the amplifier's offset moves the pinned rail. Its limit was 80 mV until design review DR23: the pinned unit loses about 1 % of gm a millivolt of headroom (659 uS at 20 mV, 435 uS at 60 mV), and the integrator's slow_cold UGF after extraction leaves no room for more than about 30 mV.
 
 bias_op loads vgm with eleven gm_cell units, eight for the integrator's X1 and three for its network and trim pairs at mid code. Nine of them are self-biased, and the other two are driven in antiphase at 10 MHz, as the differential integrator drives its units, so that the rail carries no signal current, and the first of the two is measured at its terminals. bias_startup, with the same eleven units on vgm all self-biased, ramps vdd from 0 V in 1 ns and in 1 us and gives the time from the start of the ramp until vgm stays within 1 percent of its value at 5 us.
 
 Results
 -------
 
-From the sign-off run of the tree of the integrator's rebuilt network (``make all``, 2026-12-22 15:08 UTC, extracted netlists, SIGNOFF OPEN with every bias row met). The supply current is that of the bias with its eleven loads, and ioffset is the current that the bias sinks on that output.
+From the sign-off run of commit c1b2803 (``signoff run signoff/correlator.toml``, 2026-12-23 23:48 UTC, extracted netlists, SIGNOFF OPEN with every bias row met). The supply current is that of the bias with its eleven loads, and ioffset is the current that the bias sinks on that output.
 
 ==========  ============  ========  =========  ==============  ============  ===========  ===================  ===================
 corner      unit gm (uS)  vgm (V)   vtrip (V)  vdd - vgm (mV)  ioffset (uA)  supply (uA)  start-up, 1 ns (us)  start-up, 1 us (us)
 ==========  ============  ========  =========  ==============  ============  ===========  ===================  ===================
-typical     880           1.354     0.639      446             28.5          438          0.16                 1.18
-slow_hot    776           1.197     0.615      424             29.7          461          0.59                 1.44
-slow_cold   659           1.600     0.701      20              121.8         505          0.28                 1.14
-fast_cold   1033          1.435     0.655      545             28.1          428          0.35                 0.90
-fast_hot    928           1.004     0.557      976             37.3          587          0.26                 1.10
+typical     880           1.354     0.639      446             28.5          442          0.30                 1.06
+slow_hot    776           1.196     0.615      424             29.7          465          0.42                 1.18
+slow_cold   702           1.606     0.703      14              260.1         859          0.73                 1.57
+fast_cold   1033          1.435     0.655      546             28.1          433          0.23                 0.96
+fast_hot    928           1.004     0.557      976             37.3          593          0.28                 0.92
 ==========  ============  ========  =========  ==============  ============  ===========  ===================  ===================
 
-With eighteen loads (the sign-off run of 2026-12-21) the unit gm, vtrip and ioffset were the same to the printed precision and vgm within 1 mV, and the supply was 608 uA to 838 uA, because each of the seven source units removed carried its share of the reference current. At slow_cold vgm sits 20 mV below vdd, inside the 30 mV of design_bias_pinned. vtrip equals the trip voltage of a loaded unit to within numerical noise at every corner, because the replica and the unit are the same extracted cell on the same rail; mismatch is what separates them. With the 1 us ramp the start-up time is mostly the ramp itself. The bias_op figures of the extraction equal those of the schematic to the printed precision, because the extraction adds capacitance and no resistance.
+At the four regulated corners the unit gm, vgm and vtrip are those of the earlier cell with the symmetrical OTA to the printed precision. At slow_cold vgm sits 14 mV below vdd, inside the 30 mV of design_bias_pinned, and the pinned pg, about 60 mV, makes the current outputs and the supply larger there than at the other corners. vtrip equals the trip voltage of a loaded unit to within numerical noise at every corner, because the replica and the unit are the same extracted cell on the same rail; mismatch is what separates them. After the 1 us ramp the start-up time is mostly the ramp itself; slow_cold is the slowest, where vgm creeps the last few tens of millivolts to the pinned rail as og rises. The bias_op figures of the extraction equal those of the schematic to the printed precision, because the extraction adds capacitance and no resistance.
 
 Mismatch
 --------
 
-Over 30 mismatch samples at typical (``studies/bias_regulation.txt``, schematic, eighteen loads) the unit gm has a mean of 876 uS and a sigma of 62.3 uS (7.1 percent), from 738 uS to 1006 uS, and the amplifier's input error v(ra) - v(rb) has a sigma of 2.9 mV. Part of it is the measured unit's own mismatch; the part that comes from the bias is common to every unit on the rail and moves the integrator's UGF with it. The trim of the integrator is calibrated on the core, so the DC gain does not depend on it.
+Over 30 mismatch samples at typical (``studies/bias_regulation.txt``, schematic, eleven loads) the unit gm has a mean of 877 uS and a sigma of 55.9 uS (6.4 percent), from 735 uS to 985 uS, and the amplifier's input error v(ra) - v(rb) has a sigma of 1.57 mV. Part of it is the measured unit's own mismatch; the part that comes from the bias is common to every unit on the rail and moves the integrator's UGF with it. The trim of the integrator is calibrated on the core, so the DC gain does not depend on it.
+
+At slow_cold, over the 30 samples of design_bias_pinned_mismatch in the sign-off run above, vgm sits 13.5 mV to 20.2 mV below vdd (sample 29 the furthest), and the measured unit gives 620 uS to 748 uS. The amplifier's offset is what spreads the rail there (see Amplifier and start-up above). With the earlier symmetrical OTA, whose pair was in triode at slow_cold, the samples of the same seeds put the rail 13.8 mV to 140.2 mV below vdd, and the planted fault ``tests/faults/bias_diode_loads.patch`` puts that amplifier back, so that signoff's fault check sees this row catch it.
 
 Crossings
 ---------
 
-``studies/bias_loop.txt`` runs bias_op once at the five crossings on the schematic. The rail regulates at ff_hot_low_supply, sf_hot, fs_cold and fs_hot (unit gm 845 uS to 927 uS). At sf_cold the unit cannot reach its gm below vdd either, and the rail pins 59 mV below vdd with 832 uS.
+``studies/bias_loop.txt`` runs bias_op once at the five crossings on the schematic. The rail regulates at all five (unit gm 844 uS to 927 uS, v(ra) - v(rb) within 0.13 mV of zero), sf_cold with its rail 51 mV below vdd and 902 uS.

@@ -149,5 +149,10 @@ The integrator plan was revised after the first cut and the review above (two fo
      - blocks the multiplier rows
      - The wake lifts amp.
      - design_multiplier_startup, its crossing row and fault pref_wake_startup
+   * - DR25
+     - slow_cold, mismatch: the bias amplifier's diode-loaded pair sat in triode, gates near vdd; mismatch set the pinned rail, up to 140 mV down.
+     - blocks integrator_unity_gain at slow_cold
+     - A folded cascode amplifier.
+     - design_bias_pinned_mismatch, design_unity_gain_slow_cold_mismatch and fault bias_diode_loads_pinned
 
 Minor findings of the same review: an offset step of a tenth of 3 sigma left 18 mV to 28 mV of residue at 3 sigma, so the step is a twentieth (six magnitude bits), and two gain steps of gm1 / 55 give 28.8 dB rather than 29 dB, so the gain step is gm1 / 60. Both are sizes of the integrator issue.

@@ -107,7 +107,7 @@ fast_hot    2.2222      2.7985   175.2
 
 At r = 0.1 a step of gm1 / 60 is at least 1 / 6 in k (1.07 um of nfet), so the range sets the step. (3.2 - 1.5) / 31 is 0.0548 in k, 0.351 um of nfet, which is below the kit's least finger, so the unit is raised to 0.42 um and the step is 0.0656 in k, to k = 3.53 at the top. The windows span 1.28 to 2.80, so no fixed k serves every corner, and the fixed pair at k = 1.5 lies a margin of 0.197 in k (three steps) below the lowest latch point, 1.81 at slow_cold.
 
-The pair offset study gives 2.635 mV sigma, so X1 of four units a side has 3 x 880 uS x 2.635 mV x 2 = 13.91 uA of differential offset current at 3 sigma, and the step may be at most 0.696 uA. The bias sinks 28.55 uA on ioffset at typical, which is 41.0 such steps. P = 7 and N = 6 give 42 steps of 0.680 uA, and the six bits reach 42.8 uA, about three times the 3-sigma current. The step follows ioffset across the corners. The output_offset row is taken at typical only, and at slow_cold, where the bias current outputs carry about 120 uA, the step is about four times larger.
+The pair offset study gives 2.635 mV sigma, so X1 of four units a side has 3 x 880 uS x 2.635 mV x 2 = 13.91 uA of differential offset current at 3 sigma, and the step may be at most 0.696 uA. The bias sinks 28.55 uA on ioffset at typical, which is 41.0 such steps. P = 7 and N = 6 give 42 steps of 0.680 uA, and the six bits reach 42.8 uA, about three times the 3-sigma current. The step follows ioffset across the corners. The output_offset row is taken at typical only, and at slow_cold, where the bias current outputs carry about 260 uA, the step is about nine times larger.
 
 The bias rail source has twelve units: X1's 64 um, the network's five gm_net units of 3.2 um and the sixteen trim units of 0.42 um at code 16 make 87.4 um a side, 5.46 gm_cell units, and twice that with the vtrip replica rounds to 12 (``bias.rst``).
 

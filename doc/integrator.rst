@@ -50,7 +50,7 @@ Every inverter of the core is a gm_cell, gm_net or gm_trim instance, repeated, s
 
 Each trim bit has one pfet header (gate tn<b>, from vgm) and one nfet footer (gate trim<b>, to vss) shared by its two sides, with one finger of 2/0.15 um and of 1/0.15 um for every unit of the bit, so that every unit sees the same drop on its rails. The two sides of a bit draw their differential current from each other, so the switches carry only the common-mode current and add no degeneration to the negative conductance. With one finger for every four units, bits 0 and 1 had oversized switches, the step fell to 21 uS at the carry into bit 2 at fast_hot, and one mismatch sample of 30 had a negative step at the carry into bit 4 (``first_cut.rst``). A disabled bit floats between its open switches and adds capacitance but no conductance. A small CMOS inverter from vdd makes tn<b> from trim<b>.
 
-The offset trim copies ioffset into a pfet diode of seven fingers of 2/0.5 um (XMOR), copies one finger of that into an nfet diode of six fingers of 1/2 um (XMOD), and bit b sinks 2^b fingers of the same nfet (XMOU<b>_). An nfet steers each bit into the sum node osum while the bit is set, or into vdd while it is not, so that the bit current never stops, and the sign bit connects osum to core_p or to core_n, on the core side of the hold switches, where the clamp carries the trim current while the switches are open (design review DR15). The step is ioffset / 42, 0.680 uA at typical. At slow_cold, where the bias's current outputs carry about 120 uA, the step is about four times larger.
+The offset trim copies ioffset into a pfet diode of seven fingers of 2/0.5 um (XMOR), copies one finger of that into an nfet diode of six fingers of 1/2 um (XMOD), and bit b sinks 2^b fingers of the same nfet (XMOU<b>_). An nfet steers each bit into the sum node osum while the bit is set, or into vdd while it is not, so that the bit current never stops, and the sign bit connects osum to core_p or to core_n, on the core side of the hold switches, where the clamp carries the trim current while the switches are open (design review DR15). The step is ioffset / 42, 0.680 uA at typical. At slow_cold, where the bias's current outputs carry about 260 uA, the step is about nine times larger.
 
 Calibration
 -----------
@@ -89,21 +89,23 @@ X1 is an inverter, so a stable core has a gain of -gm1 / G at DC, with a negativ
 Results
 -------
 
-``make all`` (``signoff run signoff/correlator.toml``) on the tree of this commit before it was committed (2026-12-22 15:08 UTC, 20 min 28 s on 8 shared cores, SIGNOFF OPEN), the first with the rebuilt network, gave the figures below. The schematic items of signoff simulate the integrator's schematic with the bias cell that signoff extracted from its layout. The UGF limits are 300 MHz to 1.2 GHz, the DC gain at least 26 dB and the output conductance above zero. The trim step is the output conductance at the calibrated code less that one code above it.
+The sign-off run of commit c1b2803 (``signoff run signoff/correlator.toml``, 2026-12-23 23:48 UTC, 20 min on 8 shared cores, SIGNOFF OPEN) gave the figures below. The schematic items of signoff simulate the integrator's schematic with the bias cell that signoff extracted from its layout. The UGF limits are 300 MHz to 1.2 GHz, the DC gain at least 26 dB and the output conductance above zero. The trim step is the output conductance at the calibrated code less that one code above it.
 
 ==========  =========  ======  ===============  ================  ============  =========  ==========
 corner      trim code  offset  UGF, 0 fF (MHz)  UGF, 50 fF (MHz)  DC gain (dB)  gout (uS)  step (uS)
 ==========  =========  ======  ===============  ================  ============  =========  ==========
-typical     10         0       706              668               44.2          22.8       21.3
-slow_hot    6          0       567              539               42.6          24.7       15.8
-slow_cold   5          0       464              440               44.4          16.0       13.8
-fast_cold   14         0       892              838               40.5          39.7       28.4
-fast_hot    18         0       782              735               43.7          24.9       23.4
+typical     10         0       705              667               44.2          22.8       21.3
+slow_hot    6          0       566              538               42.6          24.7       15.8
+slow_cold   5          0       492              466               44.0          17.8       14.5
+fast_cold   14         0       890              836               40.6          39.7       28.4
+fast_hot    18         0       782              734               43.6          25.0       23.4
 ==========  =========  ======  ===============  ================  ============  =========  ==========
 
 The core of commit eb5881e gave 724, 604, 514, 865 and 749 MHz with no load and 33.2 dB to 38.8 dB in the same order. The rebuilt core has about 10 dB more DC gain at its calibrated codes, because its finer trim step (gm1 / 140 to gm1 / 205 against gm1 / 74 to gm1 / 92) lets the calibration stop closer to the latch, and the UGF follows the first cut's new MIM.
 
-Over the 30 mismatch samples at typical the least DC gain is 29.9 dB (sample 25), the least output conductance 10.2 uS (sample 28) and the least trim step above the calibrated code 0.51 uS (sample 19). The trim code lies between 6 and 11 (sigma 1.1 codes) and the signed offset code between -17 and +27 (sigma 9.1 codes). The UGF runs from 624 MHz to 766 MHz with no load and from 589 MHz to 722 MHz with the load. Sample 25 stops at code 7 because the step to code 8, the carry into bit 3, is 95.6 uS, four times the usual step: at 0.42 um the trim unit is the least device the kit draws, and the mismatch of its units between bits makes the trim non-monotonic in width terms. Its DC gain of 29.9 dB still meets design_integrator_gain_mismatch (29.5 dB), with 0.4 dB to spare. ``studies/integrator_mismatch.txt`` lists the samples of the earlier run of commit 77e1584, before the hold switch and the rebuilt network.
+Over the 30 mismatch samples at typical the least DC gain is 35.4 dB (sample 18), the least output conductance 15.2 uS (sample 3) and the least trim step above the calibrated code 4.7 uS (sample 28). The trim code lies between 7 and 11 (sigma 0.8 codes) and the signed offset code between -18 and +28 (sigma 9.7 codes). The UGF runs from 620 MHz to 817 MHz with no load and from 586 MHz to 771 MHz with the load. Every device of the bench draws its mismatch in netlist order, so a change in the bias's device count gives every sample other values. In the sign-off run of 2026-12-22 15:08 UTC, with the earlier bias amplifier, sample 25 stopped at code 7 with 29.9 dB, because the step to code 8, the carry into bit 3, was 95.6 uS, four times the usual step: at 0.42 um the trim unit is the least device the kit draws, and the mismatch of its units between bits makes the trim non-monotonic in width terms. ``studies/integrator_mismatch.txt`` lists the samples of the earlier run of commit 77e1584, before the hold switch and the rebuilt network.
+
+At slow_cold, where the bias rail pins and the bias's own mismatch moves the unit's gm with it, design_unity_gain_slow_cold_mismatch holds the UGF between 300 MHz and 1.2 GHz over 6 mismatch samples with the integrator calibrated in each. In the run above the rail sits 13 mV to 16 mV below vdd in those samples, and the UGF runs from 476 MHz to 498 MHz with no load and from 451 MHz to 473 MHz with 50 fF, at trim codes 3 to 7. Six samples, not thirty, because each calibrated run takes about a minute on one core.
 
 design_integrator_gain and design_integrator_gain_mismatch hold the DC gain at 29.5 dB or more at every corner and sample, the figure that two steps of at most gm1 / 60 below the latch leave. design_trim_step and design_trim_step_mismatch hold the step above the calibrated code above zero, because the bisection takes the latch to be monotonic in the code.
 
@@ -231,7 +233,7 @@ fast_hot   built    1.986, 0.191    1.982, 0.179    2.023, 0.089
 
 design_switch_junction holds at every corner (at most 0.191 V, against 0.376 V before), and so does design_clamp_recharge (the clamp's bootstrap within 1 % in 1.13 ns to 3.28 ns of 10.28 ns to 10.57 ns of open time, a share of 0.31 at most, at slow_hot). design_switch_stress holds at typical and the slow corners and misses at fast_cold (2.003 V) and fast_hot (2.023 V), where vdd is the rating itself. There the clock generator's nodes overshoot (Clock generator, above), and its drives carry the overshoot into the switch cells' input inverters (the clamp's nfet at 2.003 V at fast_cold, the hold switches' at 1.986 V at fast_hot). The row stands in ``signoff/pending`` with these figures.
 
-``signoff run signoff/correlator.toml --only spec`` on this commit's tree (2026-12-22 21:47 UTC) gave:
+The sign-off run of commit c1b2803 (``signoff run signoff/correlator.toml``, 2026-12-23 23:48 UTC) gave:
 
 .. list-table::
    :header-rows: 1
@@ -251,7 +253,7 @@ design_switch_junction holds at every corner (at most 0.191 V, against 0.376 V b
      - least dead time (ps)
    * - typical
      - 10
-     - 706
+     - 705
      - 0.37
      - 0.22
      - +0.72
@@ -264,7 +266,7 @@ design_switch_junction holds at every corner (at most 0.191 V, against 0.376 V b
      - 348
    * - slow_hot
      - 6
-     - 567
+     - 566
      - 0.19
      - 0.002
      - +0.37
@@ -277,20 +279,20 @@ design_switch_junction holds at every corner (at most 0.191 V, against 0.376 V b
      - 522
    * - slow_cold
      - 5
-     - 464
+     - 492
      - 0.12
-     - 0.13
-     - +0.24
+     - 0.12
+     - +0.25
      - 0.0000
-     - -198.7
+     - -199.5
      - 1.008
-     - 1.001
-     - 0.911
-     - -117.6
+     - 1.007
+     - 0.906
+     - -178.6
      - 568
    * - fast_cold
      - 14
-     - 891
+     - 890
      - 0.27
      - 0.08
      - +0.50
@@ -315,13 +317,13 @@ design_switch_junction holds at every corner (at most 0.191 V, against 0.376 V b
      - -1.2
      - 254
 
-hold_droop therefore holds at every corner on the schematic, with at most 0.37 % (fast_hot) against 2 %. Nearly all of it is the pedestal (up to 0.72 mV, toward zero), and from 1 ns after the edge the held value moves by at most 0.001 %. The pedestal has not been split into the core's decay while the switch opens, the channel charge and the clamp's closing. The offset code found was 0 at every corner. With the offset at mid-scale the held value is -405 mV to -951 mV, past the full scale, and the droop stays at or below 0.31 %.
+hold_droop therefore holds at every corner on the schematic, with at most 0.37 % (fast_hot) against 2 %. Nearly all of it is the pedestal (up to 0.72 mV, toward zero), and from 1 ns after the edge the held value moves by at most 0.001 %. The pedestal has not been split into the core's decay while the switch opens, the channel charge and the clamp's closing. The offset code found was 0 at every corner. With the offset at mid-scale the held value is -405 mV to -977 mV, past the full scale, and the droop stays at or below 0.22 %.
 
 The held value is compared with two references. Against the core's own output at the hold edge it is 1.006 to 1.010, so the switch passes the core's result without loss, and design_hold_transfer holds that ratio between 0.95 and 1.05. Against a leaky integration of the same input by a linear core of the measured A and f_u, design_held_band asks for 0.90 to 1.05. The band comes from the clock path and the switch. The core integrates only from the clamp's opening, 0.26 ns to 0.44 ns after the input starts (the clamp's gate through a fifth of vdd at fast_hot and slow_cold), and the leak weights that part of the input by exp(-T / tau), which takes 2 % to 3 % off the held value of a linear core. The remaining 7 % below the band's lower edge is left for the switch and the kicks of the clamp and hold edges, so that the compression of about 12 % that design review DR5 predicts for a lagging switch fails the row. Above 1, the band allows for the 20 points a decade of the AC run that finds f_u.
 
-At the 200 mV full scale the held value is 0.958 (fast_cold) to 1.001 (slow_cold) of the leaky integration, and design_held_band holds at every corner on the schematic. The core of commit eb5881e gave 0.380 to 0.615 in the same bench at a target of 350 mV, and 0.535 (fast_cold) to 0.784 (slow_hot) at 200 mV (``studies/linearity_remedies.txt``), because its leak grew with the swing. The section below gives the cause and the remedy.
+At the 200 mV full scale the held value is 0.958 (fast_cold) to 1.007 (slow_cold) of the leaky integration, and design_held_band holds at every corner on the schematic. The core of commit eb5881e gave 0.380 to 0.615 in the same bench at a target of 350 mV, and 0.535 (fast_cold) to 0.784 (slow_hot) at 200 mV (``studies/linearity_remedies.txt``), because its leak grew with the swing. The section below gives the cause and the remedy.
 
-The residue of the previous frame at the end of the next reset is at most 118 uV (slow_cold), 0.06 % of the held value. With the MIM of 17.68 um the reset switch of two fingers left -11.4 mV at slow_cold in the first sign-off run of the rebuilt core (2026-12-22, before this commit), where rst reaches only 1.62 V: the switch of six fingers of 2/0.15 um with ties of two fingers of 1/0.15 um brings it to -0.14 mV (four fingers gave -1.1 mV in a trial run of the same bench). The least dead time at the switches is 254 ps (fast_hot, hold to clamp).
+The residue of the previous frame at the end of the next reset is at most 179 uV (slow_cold), 0.09 % of the held value. With the MIM of 17.68 um the reset switch of two fingers left -11.4 mV at slow_cold in the first sign-off run of the rebuilt core (2026-12-22, before this commit), where rst reaches only 1.62 V: the switch of six fingers of 2/0.15 um with ties of two fingers of 1/0.15 um brings it to -0.14 mV (four fingers gave -1.1 mV in a trial run of the same bench). The least dead time at the switches is 254 ps (fast_hot, hold to clamp).
 
 The core of commit eb5881e was also run with the hold switches' gates driven from the hold drive at vdd, without the bootstrap, at slow_cold (``studies/hold_linearity.py`` of that commit). It gave 0.940 and 0.509 against 0.941 and 0.503 at targets of 50 mV and 350 mV, and 1.015 and 1.040 against the core's output, so the compression that design review DR5 predicted for that switch did not appear in this frame at slow_cold. The bootstrap is kept, because the held value then follows the core to 1.3 % instead of 4 % and the droop is lower (0.56 % against 0.72 %).
 
@@ -442,11 +444,11 @@ Design review DR23 asks for the slow_cold UGF with 50 fF with the unit's extract
 =============================  ===========  ============  ============  ===========
 integrator_ac at slow_cold     trim code    UGF, 0 fF     UGF, 50 fF    DC gain
 =============================  ===========  ============  ============  ===========
-schematic                      5            464 MHz       440 MHz       44.45 dB
-with the added capacitance     5            407 MHz       388 MHz       44.45 dB
+schematic                      5            492 MHz       466 MHz       44.00 dB
+with the added capacitance     5            431 MHz       411 MHz       44.00 dB
 =============================  ===========  ============  ============  ===========
 
-A hand estimate from the first cut's measured node (188.1 fF and 716.3 fF of MIM at slow_cold) gives 407 MHz and 388 MHz, within 0.2 % of the simulation. The rebuilt core keeps 388 MHz with 50 fF by this estimate, above the 350 MHz of the budget, and a side could take about 118 fF more of routing, switches and MIM connections before it reaches 350 MHz. The run's rail sat 19 mV below vdd. At the 30 mV that design_bias_pinned allows, the unit's gm would be about 10 % lower (about 1 % a millivolt, design review DR23), which would bring the estimate to about 350 MHz, so the budget of the layout's wiring is tight. Routing between units, the hold switches, the clamp and the MIM connections are not in the estimate.
+A hand estimate that scales the run's own UGF by the first cut's measured node (188.1 fF and 716.3 fF of MIM at slow_cold) over the node with the added capacitance gives 431 MHz and 411 MHz, within 0.1 % of the simulation; from the first cut's measured pass, whose rail sat about 20 mV below vdd, it gives 408 MHz and 388 MHz. The core keeps 411 MHz with 50 fF, above the 350 MHz of the budget, and a side could take about 190 fF more of routing, switches and MIM connections before it reaches 350 MHz (``studies/core_parasitics.txt``, run on the tree of commit c1b2803). The run's rail sat 13 mV below vdd. At the 30 mV that design_bias_pinned allows, the unit's gm would be about 17 % lower (about 1 % a millivolt, design review DR23), which would bring the figure to about 340 MHz, so the rows over mismatch at slow_cold, where the rail sits 13 mV to 20 mV below vdd, matter to the budget of the layout's wiring. Routing between units, the hold switches, the clamp and the MIM connections are not in the estimate.
 
 Planted fault
 -------------

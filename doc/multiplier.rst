@@ -1,7 +1,7 @@
 Multiplier
 ==========
 
-The multiplier is a folded Gilbert cell. The NMOS rf pair, on a tail at 1.10 V common mode, steers its current out of two PMOS fold sources, and the PMOS lo quad, at 0.25 V common mode, carries what is left of each fold source into the outputs. Each output is loaded by a poly resistor to the midpoint of the pair and by an NMOS sink. A two-stage common-mode amplifier holds the midpoint at vtrip, so that the outputs sit at the trip voltage of X1's units and the difference between the quad's current and the sinks' flows through the loads as a small common-mode shift. The cell has its own threshold-over-resistor current reference, because the bias cell's current outputs follow its pinned rail and carry about four times their current at slow_cold. ``sial_integrator.schematic`` writes ``cells/multiplier.spice`` from the ``[multiplier]`` sections of ``sial_integrator/cells.toml``.
+The multiplier is a folded Gilbert cell. The NMOS rf pair, on a tail at 1.10 V common mode, steers its current out of two PMOS fold sources, and the PMOS lo quad, at 0.25 V common mode, carries what is left of each fold source into the outputs. Each output is loaded by a poly resistor to the midpoint of the pair and by an NMOS sink. A two-stage common-mode amplifier holds the midpoint at vtrip, so that the outputs sit at the trip voltage of X1's units and the difference between the quad's current and the sinks' flows through the loads as a small common-mode shift. The cell has its own threshold-over-resistor current reference, because the bias cell's current outputs follow its pinned rail and carry about nine times their current at slow_cold. ``sial_integrator.schematic`` writes ``cells/multiplier.spice`` from the ``[multiplier]`` sections of ``sial_integrator/cells.toml``.
 
 The cell is built and held at schematic level. Its layout is not drawn yet.
 
@@ -49,9 +49,9 @@ The plan's calibration runs the integrator's offset search with calibrate high, 
 
 Each feedthrough trim is read at every other code in one nested sweep, and the code nearest the zero crossing of the difference, interpolated between the swept codes, is taken. The offset is read at every eighth code and then at every code about the crossing. A trim that does not reach its crossing stops at its end. This finds the code that a successive approximation on the sign of the drift finds with a monotonic trim, but it reads the multiplier's output, not the integrator's drift. No bench runs the calibration through the integrator's drift with the calibration switch yet, and the case with a forced offset is not run, so both stand in ``signoff/pending`` under the multiplier's cell.
 
-The grid is swept as one DC sweep of 81 points that walks each lo row forth and back in rf, because a nested sweep that jumps from +100 mV back to -100 mV at each row fell back to gmin stepping at every row. The bench sets ``rshunt`` to 1 GOhm, because a trim bit that is off leaves its mirror's source floating and the code sweeps then fell back to gmin stepping too. In one mismatch sample at typical this moved the error by 0.008 % of full scale.
+The grid is swept as one DC sweep of 81 points that walks each lo row forth and back in rf, because a nested sweep that jumps from +100 mV back to -100 mV at each row fell back to gmin stepping at every row. The bench sets ``rshunt`` to 1 GOhm, because a trim bit that is off leaves its mirror's source floating and the code sweeps then fell back to gmin stepping too. In one mismatch sample at typical this moved the error by 0.008 % of full scale. The bench also sets reltol to 1e-5, because the grid's first point is solved from a fresh operating point and the rest by continuation: under the default 1e-3 the high-impedance fold and trim nodes stopped millivolts from the continued solution, and the first point read up to 1.8 mV off in three of 30 mismatch samples at typical, 10 % of full scale in the worst. At 1e-5 every corner and sample found the same trim codes, and no other point moved by more than 20 uV.
 
-The sign-off tool runs ``multiplier_grid`` through the project's command ``python -m sial_integrator.product --run``, which writes the tool's header and multiplier netlist, the committed schematics of gm_cell and bias and the bench into one deck and runs ngspice with the tool's ``.spiceinit`` less ``ngbehavior=hsa``. Under that setting every point of the bench's DC sweeps fell back to gmin or source stepping, and one run took about 5.5 min against 23 s to 36 s without it, which the CI budget cannot carry over 35 runs. The bias and X1's units of this bench are therefore the schematics, while ``multiplier_band`` runs in the tool with the extracted bias and gm_cell.
+The sign-off tool runs ``multiplier_grid`` through the project's command ``python -m sial_integrator.product --run``, which writes the tool's header and multiplier netlist, the committed schematics of gm_cell and bias and the bench into one deck and runs ngspice with the tool's ``.spiceinit`` less ``ngbehavior=hsa``. Under that setting every point of the bench's DC sweeps fell back to gmin or source stepping, and one run took about 5.5 min against 23 s to 36 s without it, which the CI budget cannot carry over 35 runs. In the sign-off run of commit c1b2803, with reltol at 1e-5 and eight runs at a time, the runs took 12 s (fast_hot) to 271 s (fast_cold, whose code sweeps fall back to gmin stepping at many of their points). The bias and X1's units of this bench are therefore the schematics, while ``multiplier_band`` runs in the tool with the extracted bias and gm_cell.
 
 Sizes
 -----
@@ -114,20 +114,20 @@ multiplier_startup.settle_us  vdd of the bias and the multiplier ramped from 0 V
 Figures
 -------
 
-From the sign-off run of commit b1680ce on a clean clone (``.ci/run`` on two cores, 2026-12-23): ``multiplier_band`` and ``multiplier_startup`` with the bias and gm_cell extracted and the multiplier's schematic, and ``multiplier_grid`` by the project's command with the schematics of all three:
+From the sign-off run of commit c1b2803 (``signoff run signoff/correlator.toml``, 2026-12-23 23:48 UTC, 8 shared cores): ``multiplier_band`` and ``multiplier_startup`` with the bias and gm_cell extracted and the multiplier's schematic, and ``multiplier_grid`` by the project's command with the schematics of all three:
 
 =========  ===========  ===========  ==========  ===========  ==========  ===========  =========
 corner     bw rf (GHz)  bw lo (GHz)  cm (mV)     supply (mA)  headroom    conversion   error (%)
                                                               (mV)        (1/V)
 =========  ===========  ===========  ==========  ===========  ==========  ===========  =========
-typical    1.55         1.76         12.2        0.857        602         1.72         1.12
-slow_hot   1.25         1.48         12.1        0.730        541         1.46         0.46
-slow_cold  1.28         1.58         10.3        0.738        289         2.68         1.26
-fast_cold  1.94         2.16         12.6        1.006        721         1.85         2.36
-fast_hot   1.90         2.01         14.6        1.007        986         0.99         0.90
+typical    1.55         1.76         12.2        0.857        602         1.72         1.13
+slow_hot   1.25         1.48         12.1        0.730        541         1.46         0.48
+slow_cold  1.27         1.57         10.3        0.738        288         2.68         1.27
+fast_cold  1.94         2.16         12.6        1.006        721         1.85         2.35
+fast_hot   1.90         2.01         14.6        1.007        986         0.99         0.86
 =========  ===========  ===========  ==========  ===========  ==========  ===========  =========
 
-Headroom is vdd less the higher fold node at +100 mV on both inputs, and conversion is the output per rf volt with lo at +100 mV, over 100 mV. The supply at slow_cold is 0.86 of typical. Over 30 samples at typical the largest error is 3.66 % (sample 16) and the mean 1.82 %, at trimmed codes.
+Headroom is vdd less the higher fold node at +100 mV on both inputs, and conversion is the output per rf volt with lo at +100 mV, over 100 mV. The supply at slow_cold is 0.86 of typical. Over 30 samples at typical the largest error is 3.12 % (sample 25) and the mean 1.89 %, at trimmed codes.
 
 Start-up, the time after the ramp's end from which the reference and the supply current stay at their operating point (us):
 
@@ -135,14 +135,14 @@ Start-up, the time after the ramp's end from which the reference and the supply 
 corner                 1 ns    100 ns  1 us    20 us
 =====================  ======  ======  ======  ======
 typical                0.54    0.53    0.43    0
-slow_hot               0.48    0.46    0.47    0
-slow_cold              1.42    1.47    1.96    3.55
-fast_cold              0.75    0.74    0.64    0
-fast_hot               0.37    0.36    0.10    0
+slow_hot               0.48    0.46    0.38    0
+slow_cold              1.14    1.13    1.08    0
+fast_cold              0.76    0.75    0.64    0
+fast_hot               0.37    0.36    0.11    0
 ss, 1.98 V, -40 C      0.93    0.92    0.82    0
 =====================  ======  ======  ======  ======
 
-A 0 means that the reference and the supply were inside their bands before the ramp ended. At slow_cold after the 20 us ramp the reference's own nodes settle by the ramp's end, but the supply current follows vtrip, and vgm and vtrip stay near 1.15 V and 0.52 V, against 1.59 V and 0.70 V, for about 3 us after the ramp before they rise; design_multiplier_startup misses there and stands in ``signoff/pending``. The bench steps at 2 ns under Gear's rule. At that step the cell with the wake on pref settled at typical after the 1 ns ramp, where steps of 0.2 ns showed its relaxation; the built cell settles with 0.2 ns steps under the trapezoidal rule after the three short ramps at typical, slow_cold, fast_cold and ss and ff at 1.98 V and -40 C (runs outside the repository).
+A 0 means that the reference and the supply were inside their bands before the ramp ended. The supply current follows vtrip, so the bench also waits for the bias, whose start-up is slowest at slow_cold (``bias.rst``). The bench steps at 2 ns under Gear's rule. At that step the cell with the wake on pref settled at typical after the 1 ns ramp, where steps of 0.2 ns showed its relaxation; the built cell settles with 0.2 ns steps under the trapezoidal rule after the three short ramps at typical, slow_cold, fast_cold and ss and ff at 1.98 V and -40 C (runs outside the repository).
 
 ``tests/test_multiplier_checks.py`` compares, at typical, the lo bandwidth with 1 / (2 pi R C) from the load and the capacitance that the operating point puts on out_p, and the conversion gain with gm_rf R times the quad's fraction of conductance steered at +100 mV of lo. Both agree within 1 %.
 

@@ -60,7 +60,7 @@ Sign-off is the machine's `signoff` command, configured in `signoff/correlator.t
 
 The gm_cell ports are `in`, `out`, `vgm` (the transconductor rail, also the pfet body) and `vss`. The bias ports are `vdd`, `vss`, `vgm`, `vtrip`, `ioffset` and `imult` (`doc/bias.rst`). The drawn cells and their device sizes are in `sial_integrator/cells.toml`.
 
-`benches/bias_op.sp` and `benches/bias_startup.sp` load the bias with eleven gm_cell units, eight for the integrator's X1 and three for its network and trim pairs at mid code; the first prints the unit gm, vgm, vtrip and the supply current, the second the settling time of vgm after a vdd ramp of 1 ns and 1 us. Rows of the project's own (`design_*` in `signoff/correlator.toml`) hold them at every corner.
+`benches/bias_op.sp` and `benches/bias_startup.sp` load the bias with eleven gm_cell units, eight for the integrator's X1 and three for its network and trim pairs at mid code; the first prints the unit gm, vgm, vtrip and the supply current, the second the settling time of vgm after a vdd ramp of 1 ns and 1 us. Rows of the project's own (`design_*` in `signoff/correlator.toml`) hold them at every corner, and the pinned rail over 30 mismatch samples at slow_cold. The planted fault `tests/faults/bias_diode_loads.patch` puts back the bias amplifier with pfet diode loads, whose pair is in triode at slow_cold, and a `[[fault]]` entry makes signoff check that design_bias_pinned_mismatch catches it; its build draws the bias again from the patched table.
 
 `benches/integrator_ac.sp` is written by `sial-integrator bench` from the templates, so that every calibrated bench runs the same search; `make` checks that the committed deck equals a fresh one. It calibrates the integrator's gain and offset trims as the chip would, then prints both UGFs, the output conductance and the DC gain at the calibrated codes. `benches/integrator_hold.sp` runs the same calibration, then the specification's 40 ns frame, and prints the droop of the held value, the pedestal, the held value against the core's output and against a leaky integration of the same input scaled to the 200 mV full scale, the residue after the next reset and the dead times at the switches. The planted fault `tests/faults/double_negative_resistance.patch` doubles the integrator's fixed cross-coupled pair, and two `[[fault]]` entries make signoff check that the integrator rows catch it.
 
