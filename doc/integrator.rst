@@ -66,6 +66,8 @@ A calibration runs 26 transients where code 0 does not latch. The deck prints ``
 
 The latch cannot be called from the sign of the drift after reset, because with an offset current I the output from a zero start follows (I/G)(1 - exp(-Gt/C)), which has the sign of I whether G is positive or negative. Comparing the signs of two runs started at +V0 and -V0 fails too, because the offset moves the threshold of that test away from G = 0 (``studies/two_start.txt``: 11 wrong calls of 30). In a linear core the difference of the two runs is 2 V0 exp(-GT/C), whatever the offset, so it grows only where G < 0.
 
+The first latched code moves with X1's input common mode, because the core's balance does, so the calibration must run with X1's inputs at the common mode they have in use. The benches hold the inputs about vtrip. In the correlator they sit at the multiplier's output, 10 mV to 15 mV above vtrip (``multiplier.rst``), so there the integrator must be calibrated with the multiplier connected and driving X1. A code found with the inputs at vtrip and then held latches at slow_cold with the inputs at the multiplier's common mode (failing case). That calibration in the chain belongs to the correlator and is not built; it stands in ``signoff/pending`` under the correlator's cell.
+
 The start must stay in small signal. With a pulse of 40 mV the starts were about 58 mV apart, the cross-coupled pairs compressed, and the search at fast_cold called the latch one code late, which left 1.2 uS of output conductance at the chosen code. At 12 mV the chosen code keeps one to two steps from the latch at every corner (the table below).
 
 integrator_ac

@@ -1,7 +1,7 @@
 Multiplier
 ==========
 
-The multiplier is a folded Gilbert cell. The NMOS rf pair, on a tail at 1.10 V common mode, steers its current out of two PMOS fold sources, and the PMOS lo quad, at 0.25 V common mode, carries what is left of each fold source into the outputs. Each output is loaded by a poly resistor to the midpoint of the pair and by an NMOS sink. A two-stage common-mode amplifier holds the midpoint at vtrip, so that the outputs sit at the trip voltage of X1's units and the difference between the quad's current and the sinks' flows through the loads as a small common-mode shift. The cell has its own threshold-over-resistor current reference, because the bias cell's current outputs follow its pinned rail and carry about nine times their current at slow_cold. ``sial_integrator.schematic`` writes ``cells/multiplier.spice`` from the ``[multiplier]`` sections of ``sial_integrator/cells.toml``.
+The multiplier is a folded Gilbert cell. The NMOS rf pair, on a tail at 1.10 V common mode, steers its current out of two PMOS fold sources, and the PMOS lo quad, at 0.25 V common mode, carries what is left of each fold source into the outputs. Each output is loaded by a poly resistor to the midpoint of the pair and by an NMOS sink. A two-stage common-mode amplifier holds the midpoint at vtrip, so that the outputs sit near the trip voltage of X1's units (cm in the table below) and the difference between the quad's current and the sinks' flows through the loads as a small common-mode shift. The cell has its own threshold-over-resistor current reference, because the bias cell's current outputs follow its pinned rail and carry about nine times their current at slow_cold. ``sial_integrator.schematic`` writes ``cells/multiplier.spice`` from the ``[multiplier]`` sections of ``sial_integrator/cells.toml``.
 
 The cell is built and held at schematic level. Its layout is not drawn yet.
 
@@ -37,9 +37,9 @@ The cell therefore trims the quad itself. Each quad device sits in a well of its
 * rf_feed lowers the wells of the two devices on lo_p (well1 and well3) or on lo_n, which moves both pairs' offsets alike and nulls the rf feedthrough;
 * lo_feed draws a current from one fold node, which unbalances the quad pairs' currents and nulls the lo feedthrough that the rf pair's offset and the fold sources' mismatch leave.
 
-Each bit draws 2^b units of 1 uA from each of its side's targets through a sign switch and a bit switch under the mirror, and a bit that is off carries no current. In an exploratory run at typical (outside the repository), ten offset steps moved the output by 10 % of full scale, ten rf_feed steps moved the rf feedthrough by 3.5 % and five lo_feed steps moved the lo feedthrough by 4 %. The offset trim reaches about 60 % of full scale, past the range of the integrator's own offset trim referred to X1's input (42.8 uA over gm1, about 11.6 mV at typical).
+Each bit draws 2^b units of 1 uA from each of its side's targets through a sign switch and a bit switch under the mirror, and a bit that is off carries no current. The trims are neither binary nor monotonic at their major carries. Every bit, whatever its weight, shares one sign-switch finger and one bit-switch finger, so with a high bit on, its units' sources rise on the drop across those fingers and each unit carries less than bit 0's unit. The offset and rf_feed transfers therefore step back at their major carries (failing case: offset code 31 to 32 at typical), and a successive approximation on the sign of the drift, the plan's calibration, can stop at such a carry. In an exploratory run at typical (outside the repository), ten offset steps moved the output by 10 % of full scale, ten rf_feed steps moved the rf feedthrough by 3.5 % and five lo_feed steps moved the lo feedthrough by 4 %. The offset trim reaches about 60 % of full scale, past the range of the integrator's own offset trim referred to X1's input (42.8 uA over gm1, about 11.6 mV at typical).
 
-The plan's calibration runs the integrator's offset search with calibrate high, so that the integrator's trim takes X1's offset alone, then the multiplier's trims by the same drift test with calibrate low. The calibration switch is two 10 um fingers, which leave about 5 % of the multiplier's offset across X1 while calibrate is high.
+The plan's calibration runs the integrator's offset search with calibrate high, so that the integrator's trim takes X1's offset alone, then the multiplier's trims by the same drift test with calibrate low. The calibration switch is two 10 um fingers. Its on-resistance is not small against the multiplier's loads, so a large share of the multiplier's offset stays across X1 while calibrate is high, most of all at slow_cold, where the switch's gate, at vdd, is only about 0.9 V above the outputs.
 
 ``multiplier_grid`` sets the trims from the multiplier's own output, in this order:
 
@@ -47,7 +47,7 @@ The plan's calibration runs the integrator's offset search with calibrate high, 
 2. lo_feed from the difference at lo of +100 mV and -100 mV with rf at zero;
 3. offset with both inputs at zero, last, because both feedthrough trims move it a little.
 
-Each feedthrough trim is read at every other code in one nested sweep, and the code nearest the zero crossing of the difference, interpolated between the swept codes, is taken. The offset is read at every eighth code and then at every code about the crossing. A trim that does not reach its crossing stops at its end. This finds the code that a successive approximation on the sign of the drift finds with a monotonic trim, but it reads the multiplier's output, not the integrator's drift. No bench runs the calibration through the integrator's drift with the calibration switch yet, and the case with a forced offset is not run, so both stand in ``signoff/pending`` under the multiplier's cell.
+Each feedthrough trim is read at every other code in one nested sweep, and the code nearest the zero crossing of the difference, interpolated between the swept codes, is taken. The offset is read at every eighth code and then at every code about the crossing. A trim that does not reach its crossing stops at its end. With a monotonic trim this would be the code that a successive approximation on the sign of the drift finds, but the trims step back at their major carries (above), where the two can differ, and the bench reads the multiplier's output, not the integrator's drift. No bench runs the calibration through the integrator's drift with the calibration switch yet, and the case with a forced offset is not run, so both stand in ``signoff/pending`` under the multiplier's cell.
 
 The grid is swept as one DC sweep of 81 points that walks each lo row forth and back in rf, because a nested sweep that jumps from +100 mV back to -100 mV at each row fell back to gmin stepping at every row. The bench sets ``rshunt`` to 1 GOhm, because a trim bit that is off leaves its mirror's source floating and the code sweeps then fell back to gmin stepping too. In one mismatch sample at typical this moved the error by 0.008 % of full scale. The bench also sets reltol to 1e-5, because the grid's first point is solved from a fresh operating point and the rest by continuation: under the default 1e-3 the high-impedance fold and trim nodes stopped millivolts from the continued solution, and the first point read up to 1.8 mV off in three of 30 mismatch samples at typical, 10 % of full scale in the worst. At 1e-5 every corner and sample found the same trim codes, and no other point moved by more than 20 uV.
 
