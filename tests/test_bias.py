@@ -1,5 +1,8 @@
 import importlib.util
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -152,3 +155,26 @@ def test_settling_after_an_excursion_counts_the_excursion(tmp_path):
 def test_settling_never_outside_the_band_fails(tmp_path):
     with pytest.raises(runner.RunError):
         settle(tmp_path, [(0, 1.0), ("5u", 1.0)])
+
+
+# the planted fault of the bias: applied to a copy of the package and the committed schematic, it puts the
+# symmetrical OTA with pfet diode loads back, and the copy's own writers draw that cell, as the fault's build does
+
+BIAS_FAULT = ROOT / "tests" / "faults" / "bias_diode_loads.patch"
+
+
+def test_fault_patch_puts_back_the_diode_loads(tmp_path):
+    assert BIAS_FAULT.read_text().lower().startswith("deliberate test bug")
+    shutil.copytree(ROOT / "sial_integrator", tmp_path / "sial_integrator")
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "cells" / "bias.spice", tmp_path / "cells" / "bias.spice")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(BIAS_FAULT)], cwd=tmp_path, check=True)
+    patched = (tmp_path / "cells" / "bias.spice").read_text()
+    assert re.search(r"^XMLA1 xa xa vdd vdd sky130_fd_pr__pfet_01v8 ", patched, re.M)
+    assert not re.search(r"^XM(FA|FB|FD|CA|CB|NP|SF|NS|SK)\d", patched, re.M)
+    script = ("from sial_integrator import layout, schematic; "
+              "print(schematic.bias(), end=''); "
+              "names = {instance.name.rstrip('0123456789') for instance in layout.bias().instances}; "
+              "assert 'MLA' in names and 'MFA' not in names, names")
+    drawn = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True, check=True)
+    assert drawn.stdout == patched
