@@ -41,13 +41,13 @@ One gm_cell with its input on its output (XREFA) sits on the reference rail ra, 
 Amplifier and start-up
 ----------------------
 
-The amplifier is a folded cascode, so that its input pair stays in saturation with its gates near vdd, where the reference rails sit at slow_cold. The nfet pair (4/4 um, two fingers) has its tail at an eighth of the reference current (two fingers of the mirror's 1/2 um nfet on nd). Its drains xa and xb are the fold nodes: pfet sources of 8/4 um (four fingers, MFA and MFB) feed them from vdd with an eighth of the reference current each, twice the pair's half of the tail, and pfet cascodes of 8/0.5 um (four fingers, MCA and MCB) take the rest down to an nfet output mirror of 2/4 um (four fingers), whose diode is on MCA's drain nm and whose output is og, so og rises with v(ra) - v(rb). The sources and the cascodes share one gate line pc, set by a diode of the sources' size (MFD) that two mirror fingers on nd (MNP) feed. The kit's pfet threshold rises with channel length (at ss and -40 C, about 1.15 V to 1.25 V at 1 um and more against 0.83 V at 0.15 um), so the 0.5 um cascode needs less gate-source voltage than the 4 um source at the same current, and the difference, 0.16 V to 0.24 V at the five corners, is the drain-source voltage left to each source. The fold nodes sit at 1.38 V (slow_cold) to 1.80 V (fast_cold), far above the pair's tail. A pair with pfet diode loads cannot work there: a diode load needs more than the pair's threshold at ss and -40 C, which puts the pair's drains within tens of millivolts of its tail, in triode.
+The amplifier is a folded cascode, so that its input pair stays in saturation with its gates near vdd, where the reference rails sit at slow_cold. The nfet pair (4/4 um, two fingers) has its tail at an eighth of the reference current (two fingers of the mirror's 1/2 um nfet on nd). Its drains xa and xb are the fold nodes: pfet sources of 8/4 um (four fingers, MFA and MFB) feed them from vdd with an eighth of the reference current each, twice the pair's half of the tail, and pfet cascodes of 8/0.5 um (four fingers, MCA and MCB) take the rest down to an nfet output mirror of 2/4 um (four fingers), whose diode is on MCA's drain nm and whose output is og, so og rises with v(ra) - v(rb). The sources and the cascodes share one gate line pc, set by a diode of the sources' size (MFD) that two mirror fingers on nd (MNP) feed. The kit's pfet threshold rises with channel length (at ss and -40 C, about 1.15 V to 1.25 V at 1 um and more against 0.83 V at 0.15 um), so the 0.5 um cascode needs less gate-source voltage than the 4 um source at the same current, and the difference, 0.16 V to 0.24 V at the five corners, is the drain-source voltage left to each source. The fold nodes sit at 1.38 V (slow_cold) to 1.82 V (fast_cold), far above the pair's tail. A pair with pfet diode loads cannot work there: a diode load needs more than the pair's threshold at ss and -40 C, which puts the pair's drains within tens of millivolts of its tail, in triode.
 
 og drives 64 fingers of the mirror's 1/2 um nfet, whose drain is the gate line pg of all the sources, held up by a diode-connected source unit. With three fingers of 10/10 um of nfet capacitance on og, besides the driver's gate, the loop gain is 53.8 dB to 55.0 dB at 1 kHz and crosses 0 dB at 2.97 MHz to 3.61 MHz with 71.8 to 72.9 degrees of phase margin at the four regulated corners (``studies/bias_loop.txt``, schematic, eleven loads, loop broken at og). A series source between pg and the gates of the reference's two sources and of MPN gave, at typical in the run made for this page, a crossing 4 percent higher and the same margin within 0.1 degree (``tests/test_bias.py`` holds them within 15 percent and 5 degrees). MPN must be in it, because nd biases the amplifier's tail and fold, a second path from pg to og that the break at og opens; with the two reference sources alone the series source read 65.8 degrees.
 
 With no current in the reference, og floats and nothing starts. A source unit (MPS) then carries no current, a long nfet (0.42/15 um) pulls its drain su to vss, and a small pfet (0.42/1 um) charges og from vdd. Once the sources conduct, MPS lifts su to vdd and the start-up switch is off. The start-up acts on og, not on pg, so that the slow node is charged once and the amplifier takes over from there. The fold has a start-up of its own, because the sources' gate capacitance (about 3 pF) would carry pc up with vdd during a supply ramp, and the eighth of the reference current in MNP would then take about a microsecond to bring it down. A weak pfet (0.42/15 um) holds a node sf high until a finger of the mirror's nfet on nd pulls it down once the reference runs, and an nfet (1/0.5 um) on sf holds pc low meanwhile, so that MFD lifts pc to its operating point from below. Once the bias runs, sf sits at 6 mV (slow_cold) to 86 mV (fast_cold).
 
-At slow_cold the unit cannot reach its regulated gm below vdd, and the reference rails rise towards vdd. The fold keeps the amplifier's gain there: v(ra) - v(rb) stays about a millivolt above zero, og rises to about 1.14 V, the driver pulls pg to about 60 mV, the sources enter triode and vgm pins 14 mV below vdd. There the reference's two branches differ by only a few percent of their current, so an offset of the amplifier that favours og falling is met by a v(ra) - v(rb) of the same size a little short of the deepest triode, and the amplifier's offset still moves the pinned rail by some millivolts (design_bias_pinned_mismatch, below). The current outputs follow pg, so at slow_cold they carry about 260 uA instead of about 29 uA. The op benches give ngspice a ``.nodeset`` near the regulated state, because from an arbitrary start Newton can settle on a state that the start-up would leave; bias_op prints the amplifier's input error (``reference_error_mv``) so that a wrong operating point shows.
+At slow_cold the unit cannot reach its regulated gm below vdd, and the reference rails rise towards vdd. The fold keeps the amplifier's gain there: v(ra) - v(rb) stays about a millivolt above zero, og rises to about 1.2 V, the driver pulls pg to about 50 mV, the sources enter triode and vgm pins 14 mV below vdd. There the reference's two branches differ by only a few percent of their current, so an offset of the amplifier that favours og falling is met by a v(ra) - v(rb) of the same size a little short of the deepest triode, and the amplifier's offset still moves the pinned rail by some millivolts (design_bias_pinned_mismatch, below). The current outputs follow pg, so at slow_cold they carry about 260 uA instead of about 29 uA. The op benches give ngspice a ``.nodeset`` near the regulated state, because from an arbitrary start Newton can settle on a state that the start-up would leave; bias_op prints the amplifier's input error (``reference_error_mv``) so that a wrong operating point shows.
 
 Source, decoupling and vtrip
 ----------------------------
@@ -101,7 +101,7 @@ fast_cold   1033          1.435     0.655      546             28.1          433
 fast_hot    928           1.004     0.557      976             37.3          593          0.28                 0.92
 ==========  ============  ========  =========  ==============  ============  ===========  ===================  ===================
 
-At the four regulated corners the unit gm, vgm and vtrip are those of the earlier cell with the symmetrical OTA to the printed precision. At slow_cold vgm sits 14 mV below vdd, inside the 30 mV of design_bias_pinned, and the pinned pg, about 60 mV, makes the current outputs and the supply larger there than at the other corners. vtrip equals the trip voltage of a loaded unit to within numerical noise at every corner, because the replica and the unit are the same extracted cell on the same rail; mismatch is what separates them. After the 1 us ramp the start-up time is mostly the ramp itself; slow_cold is the slowest, where vgm creeps the last few tens of millivolts to the pinned rail as og rises. The bias_op figures of the extraction equal those of the schematic to the printed precision, because the extraction adds capacitance and no resistance.
+At the four regulated corners the unit gm, vgm and vtrip are those of the earlier cell with the symmetrical OTA to the printed precision. At slow_cold vgm sits 14 mV below vdd, inside the 30 mV of design_bias_pinned, and the pinned pg, about 50 mV, makes the current outputs and the supply larger there than at the other corners. vtrip equals the trip voltage of a loaded unit to within numerical noise at every corner, because the replica and the unit are the same extracted cell on the same rail; mismatch is what separates them. After the 1 us ramp the start-up time is mostly the ramp itself; slow_cold is the slowest, where vgm creeps the last few tens of millivolts to the pinned rail as og rises. The bias_op figures of the extraction equal those of the schematic to the printed precision, because the extraction adds capacitance and no resistance.
 
 Mismatch
 --------
