@@ -6,12 +6,11 @@ candidates use the kit's res_high_po at the corner's resistor corner; their idea
 behavioural, because the study compares principles. The last row is the drawn bias cell, at transistor level.
 """
 
-import re
 import statistics
 import sys
 from pathlib import Path
 
-from sial_integrator import decks, runner
+from sial_integrator import decks, runner, sizes
 
 TARGET_US = 880.0
 FIXED_UA = 26.38
@@ -143,10 +142,6 @@ def spread(folder, samples=30):
     return [result.values for result in runner.require(runner.run(runs, folder, progress=lambda line: None))]
 
 
-def bench_loads():
-    return len(re.findall(r"^x\w+ \w+ \w+ vgm 0 gm_cell$", Path("benches/bias_op.sp").read_text(), flags=re.M))
-
-
 def main(folder="build/studies/bias_regulation"):
     corners = [decks.corner(name) for name in CORNERS]
     rows = {"fixed current": (run("fixed current", corners, folder), f"{FIXED_UA} uA")}
@@ -176,7 +171,7 @@ def main(folder="build/studies/bias_regulation"):
           f"from {min(gms):.0f} to {max(gms):.0f} uS; v(ra) - v(rb) sigma {statistics.stdev(errors):.2f} mV")
     print("unit gm in uS; the fixed current is the unit's typical current at 880 uS; the resistor of each reference is set "
           "for 880 uS at typical; the servo row scales 880 uS by the resistor alone (no slow_cold: the rail pins there); "
-          f"the bias cell row is benches/bias_op.sp on the schematic with its {bench_loads()} loads")
+          f"the bias cell row is benches/bias_op.sp on the schematic with its {sizes.bias().rail_units - 1} loads")
 
 
 if __name__ == "__main__":

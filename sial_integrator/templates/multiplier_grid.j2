@@ -9,10 +9,8 @@
 .option rshunt=1e9
 
 * the grid's first point is solved from a fresh operating point and the rest by continuation; under the default
-* reltol of 1e-3 the high-impedance fold and trim nodes can stop millivolts from the continued solution, and with
-* the bias of commit a01503c, in mismatch samples 7, 15 and 13 at typical, the first point read 1.8, 1.2 and 0.4 mV
-* off (errors of 10.3 % and 6.3 % of full scale in the first two). At 1e-5 every corner and sample finds the same
-* trim codes, those first points come to the continued solution, and no other point moved by more than 20 uV
+* reltol of 1e-3 the high-impedance fold and trim nodes stopped the first point millivolts from the continued
+* solution, up to 10 % of full scale in a mismatch sample (doc/multiplier.rst)
 .option reltol=1e-5
 
 .control
